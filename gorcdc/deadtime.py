@@ -1,11 +1,13 @@
-"""Dead time per cell of the five-cell ring, from one transient."""
+"""Dead time per cell of the five-cell ring, on each cell's own edges."""
 
 from dataclasses import dataclass
+import numbers
 
 import numpy as np
 
 from gorcdc import MeasurementError
-from gorcdc.waveform import WaveformError, check_trace, crossings, edges, value_at
+from gorcdc.waveform import (WaveformError, check_reaches, check_trace, crossings, edges,
+                             window_edges)
 
 CELLS = 5
 
@@ -15,161 +17,261 @@ class DeadTimeError(MeasurementError):
 
 
 @dataclass(frozen=True)
-class DeadTime:
-    per_cell: tuple      # s, cell k at index k
-    mean: float          # s
+class CellDelays:
+    per_cell: tuple      # s, mean delay of cell k at index k
+    cycles: tuple        # cycles averaged for each cell
+    period: float        # s, mean ring period from the phi rising edges in the window
+
+
+@dataclass(frozen=True)
+class DeadTimeFit:
+    dead_time: tuple     # s, t_d of cell k at index k
+    charge: tuple        # C, S of cell k
+    residual: tuple      # s, largest |delay - fit| of cell k
     worst_cell: int
-    worst: float         # s
-    period: float        # s, mean over every cell's cycles
-    cycles: tuple        # complete cycles used for each cell
-
-
-def _traces(t, waves, label):
-    if len(waves) != CELLS:
-        raise DeadTimeError(f"expected {CELLS} {label} waveforms, got {len(waves)}")
-    try:
-        return [check_trace(t, wave)[1] for wave in waves]
-    except WaveformError as error:
-        raise DeadTimeError(f"{label}: {error}") from None
+    worst: float         # s, the largest t_d
 
 
 def _real(value, label):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise DeadTimeError(f"{label} must be a number, got {value!r}") from None
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise DeadTimeError(f"{label} must be a number, got {value!r}")
+    value = float(value)
     if not np.isfinite(value):
         raise DeadTimeError(f"{label} must be finite, got {value}")
     return value
 
 
-def measure_dead_time(t, x, phi, vdd, vth, start, min_cycles=3):
-    """Dead time of each ring cell, averaged over complete cycles after start.
+def _traces(t, waves, label):
+    if len(waves) != CELLS:
+        raise DeadTimeError(f"expected {CELLS} {label} waveforms, got {len(waves)}")
+    traces = []
+    for cell, wave in enumerate(waves):
+        try:
+            t, trace = check_trace(t, wave)
+        except WaveformError as error:
+            raise DeadTimeError(f"{label}[{cell}]: {error}") from None
+        traces.append(trace)
+    return t, traces
 
-    x and phi hold the five load nodes and outputs, indexed by cell. For each
-    cycle between two rising edges of phi[k] (vdd/2), the ramp of x[k] runs
-    from the falling edge of phi[k-1] (vdd/2) to x[k] rising through vth, and
-    the dead time is period/5 minus that ramp. Note that a cell whose ramp is
-    longer than the average (C_L mismatch) reads a shorter dead time, and can
-    read below zero.
-    """
-    t = np.asarray(t, dtype=float)
-    x = _traces(t, x, "x")
-    phi = _traces(t, phi, "phi")
-    vdd, vth, start = _real(vdd, "vdd"), _real(vth, "vth"), _real(start, "start")
+
+def _levels(vdd, level, begin, end):
+    vdd, level = _real(vdd, "vdd"), _real(level, "level")
+    begin, end = _real(begin, "begin"), _real(end, "end")
     if vdd <= 0:
         raise DeadTimeError(f"vdd must be positive, got {vdd}")
-    if not 0 < vth < vdd:
-        raise DeadTimeError(f"vth must lie between 0 and vdd, got {vth}")
-    if _real(min_cycles, "min_cycles") != int(min_cycles) or min_cycles < 1:
-        raise DeadTimeError(f"min_cycles must be a positive integer, got {min_cycles}")
-    if start >= t[-1]:
-        raise DeadTimeError(f"start {start} s is not inside the transient")
+    if not 0 < level < vdd:
+        raise DeadTimeError(f"switching level must lie between 0 and vdd, got {level}")
+    if not begin < end:
+        raise DeadTimeError(f"window {begin:.6g} to {end:.6g} s is empty")
+    return vdd, level, begin, end
 
-    per_cell, periods, cycles = [], [], []
+
+def _window(t, phi, vdd, begin, end):
+    """Rising edges of every phi in the window, after the settle, drift and toggling checks."""
+    try:
+        check_reaches(t, end)
+        return [window_edges(t, wave, vdd, begin, end, "rising") for wave in phi]
+    except WaveformError as error:
+        raise DeadTimeError(f"window {begin:.6g} to {end:.6g} s: {error}") from None
+
+
+def switching_level(x, out, vdd):
+    """Switching level of a cell from a DC sweep of a spare cell.
+
+    x is swept upward and out is the cell's output stage that falls as x
+    rises; the level is the x at which out falls through vdd/2, linearly
+    interpolated. Exactly one falling crossing and no rising one are allowed.
+    """
+    vdd = _real(vdd, "vdd")
+    if vdd <= 0:
+        raise DeadTimeError(f"vdd must be positive, got {vdd}")
+    x = np.asarray(x, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if x.ndim != 1 or out.shape != x.shape:
+        raise DeadTimeError(f"sweep has shape {x.shape}, output has {out.shape}")
+    if x.size < 2:
+        raise DeadTimeError("a sweep needs at least two points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(out))):
+        raise DeadTimeError("sweep holds non-finite values")
+    if np.any(np.diff(x) <= 0):
+        raise DeadTimeError("swept x is not strictly increasing")
+    falling = crossings(x, out, vdd / 2, "falling")
+    rising = crossings(x, out, vdd / 2, "rising")
+    if falling.size != 1 or rising.size:
+        raise DeadTimeError(
+            f"output crosses {vdd / 2:.4g} V falling {falling.size} and rising {rising.size} "
+            f"times over the sweep, expected one falling crossing only: wrong node or sweep")
+    return float(falling[0])
+
+
+def cell_delays(t, x, phi, vdd, level, begin, end, min_cycles=3):
+    """Mean delay of each cell, from x[k] rising through level to phi[k+1] falling, in a window.
+
+    Every rising crossing of x[k] through level inside [begin, end] is paired
+    with the next falling edge (vdd/2) of phi[(k+1) % 5]; that edge must come
+    before x[k] crosses again, and it may lie after end but not after the
+    data. The window is checked on every phi's rising edges by window_edges
+    (reached, settled, steady and still toggling), and period is the mean
+    ring period from those edges.
+    """
+    t = np.asarray(t, dtype=float)
+    t, x = _traces(t, x, "x")
+    t, phi = _traces(t, phi, "phi")
+    vdd, level, begin, end = _levels(vdd, level, begin, end)
+    if isinstance(min_cycles, bool) or not isinstance(min_cycles, numbers.Integral) or min_cycles < 1:
+        raise DeadTimeError(f"min_cycles must be a positive integer, got {min_cycles!r}")
+    rises = _window(t, phi, vdd, begin, end)
+    period = float(np.mean(np.concatenate([np.diff(found) for found in rises])))
+
+    per_cell, cycles = [], []
+    for cell in range(CELLS):
+        after = (cell + 1) % CELLS
+        ups = crossings(t, x[cell], level, "rising")
+        falls = edges(t, phi[after], vdd, "falling")
+        delays = []
+        for index in np.nonzero((ups >= begin) & (ups <= end))[0]:
+            up = ups[index]
+            following = ups[index + 1] if index + 1 < ups.size else np.inf
+            fall = falls[falls > up]
+            if fall.size == 0 or fall[0] >= following:
+                where = "the data ends" if following == np.inf else f"x[{cell}] crosses again"
+                raise DeadTimeError(
+                    f"cell {cell}: x[{cell}] crosses {level:.4g} V at {up:.6g} s and phi[{after}] "
+                    f"does not fall before {where}")
+            delays.append(fall[0] - up)
+        if len(delays) < min_cycles:
+            raise DeadTimeError(
+                f"cell {cell}: {len(delays)} cycles in {begin:.6g} to {end:.6g} s, "
+                f"need {min_cycles}")
+        mean = float(np.mean(delays))
+        if mean <= 0:
+            raise DeadTimeError(f"cell {cell}: mean delay {mean:.4g} s is not positive")
+        # five ramps and five dead times make a period, and the ramps are far longer
+        if mean >= period / CELLS:
+            raise DeadTimeError(
+                f"cell {cell}: delay {mean:.4g} s is over a fifth of the period "
+                f"{period:.4g} s, so x and phi are not in cell order")
+        per_cell.append(mean)
+        cycles.append(len(delays))
+    return CellDelays(per_cell=tuple(per_cell), cycles=tuple(cycles), period=period)
+
+
+def _integral(t, y, begin, end):
+    """Trapezoidal integral of y over [begin, end], with y interpolated at the ends."""
+    inside = np.nonzero((t > begin) & (t < end))[0]
+    times = np.concatenate([[begin], t[inside], [end]])
+    values = np.concatenate([[np.interp(begin, t, y)], y[inside], [np.interp(end, t, y)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
+
+
+def ramp_currents(t, current, x, phi, vdd, level, begin, end):
+    """Mean mirror output current of each cell during its ramps in [begin, end].
+
+    A ramp of cell k runs from the falling edge (vdd/2) of phi[(k-1) % 5],
+    which releases x[k], to the next rising crossing of x[k] through level.
+    Every ramp that starts at or after begin and ends by end is used, and the
+    result is the charge of those ramps over their time (trapezoidal), so the
+    current outside the ramps does not count. current[k] is the current into
+    x[k]. The window gets the same checks as in cell_delays, x[k] must be
+    below level / 2 at each release, and a ramp must last less than 1.5
+    fifths of the ring period, so that phases out of cell order are caught.
+    """
+    t = np.asarray(t, dtype=float)
+    t, current = _traces(t, current, "current")
+    t, x = _traces(t, x, "x")
+    t, phi = _traces(t, phi, "phi")
+    vdd, level, begin, end = _levels(vdd, level, begin, end)
+    rises = _window(t, phi, vdd, begin, end)
+    period = float(np.mean(np.concatenate([np.diff(found) for found in rises])))
+
+    means = []
     for cell in range(CELLS):
         previous = (cell - 1) % CELLS
-        rises = edges(t, phi[cell], vdd, "rising", start=start)
-        releases = edges(t, phi[previous], vdd, "falling", start=start)
-        thresholds = crossings(t, x[cell], vth, "rising", start=start)
-        if rises.size - 1 < min_cycles:
-            raise DeadTimeError(
-                f"cell {cell}: {max(rises.size - 1, 0)} complete cycles after "
-                f"{start:.6g} s, need {min_cycles}")
-
-        # one ramp per release of the discharge switch, paired with the next
-        # threshold crossing; x can cross a little after phi[k] has begun to
-        # rise, so the ramp is not tied to the phi[k] cycle
-        dead = []
-        period = float(np.mean(np.diff(rises)))
-        for release, following in zip(releases, np.append(releases[1:], np.inf)):
-            if release >= rises[-1]:
-                break
-            crossing = thresholds[(thresholds > release) & (thresholds < following)]
-            if crossing.size != 1:
+        releases = edges(t, phi[previous], vdd, "falling")
+        ups = crossings(t, x[cell], level, "rising")
+        charge = duration = 0.0
+        ramps = 0
+        for index in np.nonzero((releases >= begin) & (releases <= end))[0]:
+            release = releases[index]
+            following = releases[index + 1] if index + 1 < releases.size else np.inf
+            up = ups[ups > release]
+            if up.size == 0 or up[0] >= following:
+                if following == np.inf and up.size == 0:
+                    break       # the last release's ramp runs past the data
                 raise DeadTimeError(
-                    f"cell {cell}: x crosses {vth:.4g} V {crossing.size} times "
-                    f"after phi[{previous}] falls at {release:.6g} s")
-            dead.append(period / CELLS - (crossing[0] - release))
-        if len(dead) < min_cycles:
+                    f"cell {cell}: phi[{previous}] falls at {release:.6g} s and x[{cell}] does "
+                    f"not cross {level:.4g} V before phi[{previous}] falls again")
+            if up[0] > end:
+                break
+            held = float(np.interp(release, t, x[cell]))
+            if held >= level / 2:
+                raise DeadTimeError(
+                    f"cell {cell}: x[{cell}] is at {held:.4g} V when phi[{previous}] falls at "
+                    f"{release:.6g} s, not held low: x and phi are not in cell order")
+            # a ramp is near a fifth of the period; a release by the wrong phi adds steps
+            if up[0] - release > 1.5 * period / CELLS:
+                raise DeadTimeError(
+                    f"cell {cell}: ramp from {release:.6g} s lasts {up[0] - release:.4g} s, over "
+                    f"1.5 fifths of the period {period:.4g} s: x and phi are not in cell order")
+            charge += _integral(t, current[cell], release, up[0])
+            duration += up[0] - release
+            ramps += 1
+        if ramps == 0:
+            raise DeadTimeError(f"cell {cell}: no whole ramp in {begin:.6g} to {end:.6g} s")
+        mean = charge / duration
+        if mean <= 0:
             raise DeadTimeError(
-                f"cell {cell}: {len(dead)} ramps after {start:.6g} s, need {min_cycles}")
-        periods.extend(np.diff(rises))
-
-        per_cell.append(float(np.mean(dead)))
-        cycles.append(len(dead))
-
-    mean = float(np.mean(per_cell))
-    if mean <= 0:
-        raise DeadTimeError(
-            f"mean dead time is {mean:.4g} s, so vth {vth:.4g} V or the edges are wrong")
-    worst_cell = int(np.argmax(per_cell))
-    return DeadTime(
-        per_cell=tuple(per_cell),
-        mean=mean,
-        worst_cell=worst_cell,
-        worst=per_cell[worst_cell],
-        period=float(np.mean(periods)),
-        cycles=tuple(cycles),
-    )
+                f"cell {cell}: mean ramp current {mean:.4g} A is not positive; "
+                f"the current is measured into x[{cell}]")
+        means.append(mean)
+    return tuple(means)
 
 
-def _time_quantiles(t, y, fractions):
-    weights = np.empty_like(t)
-    weights[1:-1] = (t[2:] - t[:-2]) / 2
-    weights[0], weights[-1] = (t[1] - t[0]) / 2, (t[-1] - t[-2]) / 2
-    order = np.argsort(y, kind="stable")
-    share = np.cumsum(weights[order]) / weights.sum()
-    return [y[order][np.searchsorted(share, fraction)] for fraction in fractions]
+def fit_dead_time(currents, delays):
+    """Fit each cell's delay = t_d + S / I by least squares in 1/I.
 
-
-def estimate_vth(t, x, start=0.0, factor=3.0):
-    """Level at which the ramp of one load node x ends, averaged over its ramps.
-
-    The low and high levels of x are the values that x stays below for 10%
-    and 90% of the whole transient, so short spikes from switching do not
-    move them. A ramp runs from the last sample at or below 2% of the swing
-    to the next rising crossing of 90% of the swing. Its mean slope is taken
-    between 20% and 60% of that time span. Scanning on from the 60% point,
-    the ramp ends at the first sample interval whose slope exceeds factor
-    times the mean slope, and the value of x at the start of that interval
-    is the level. Every ramp that starts at or after start is used.
+    currents[n] and delays[n] are the five per-cell mirror currents (A) and
+    delays (s) at the bench's n-th input current; at least three are needed.
     """
     try:
-        t, x = check_trace(t, x)
-    except WaveformError as error:
-        raise DeadTimeError(f"x: {error}") from None
-    start, factor = _real(start, "start"), _real(factor, "factor")
-    if factor <= 1:
-        raise DeadTimeError(f"factor must be above 1, got {factor}")
-    low, high = _time_quantiles(t, x, (0.1, 0.9))
-    swing = high - low
-    if swing <= 0:
-        raise DeadTimeError("x does not move")
-    floor = low + 0.02 * swing
-    top = low + 0.9 * swing
+        currents = np.asarray(currents, dtype=float)
+        delays = np.asarray(delays, dtype=float)
+    except (TypeError, ValueError):
+        raise DeadTimeError("currents and delays must be sequences of numbers") from None
+    for label, values in (("currents", currents), ("delays", delays)):
+        if values.ndim != 2 or values.shape[1] != CELLS:
+            raise DeadTimeError(
+                f"{label} must hold one {CELLS}-cell row per input current, got shape "
+                f"{values.shape}")
+    if currents.shape != delays.shape:
+        raise DeadTimeError(f"{currents.shape[0]} rows of currents but {delays.shape[0]} of delays")
+    if currents.shape[0] < 3:
+        raise DeadTimeError(f"the fit needs at least 3 currents, got {currents.shape[0]}")
+    for label, values in (("current", currents), ("delay", delays)):
+        if not np.all(np.isfinite(values)):
+            raise DeadTimeError(f"a {label} is not finite: {values.tolist()}")
+        if np.any(values <= 0):
+            raise DeadTimeError(f"a {label} is not positive: {values.tolist()}")
 
-    levels = []
-    for end in crossings(t, x, top, "rising", start=start):
-        below = np.nonzero((x <= floor) & (t < end))[0]
-        if below.size == 0 or t[below[-1]] < start:
-            continue
-        begin = t[below[-1]]
-        span = end - begin
-        early, late = begin + 0.2 * span, begin + 0.6 * span
-        rise = np.diff(value_at(t, x, [early, late]))[0]
-        slope = rise / (late - early)
-        if slope <= 0:
-            raise DeadTimeError(f"ramp starting at {begin:.6g} s does not rise")
-
-        scan = np.nonzero((t >= late) & (t < end))[0]
-        scan = scan[scan + 1 < t.size]
-        steep = np.nonzero(
-            (x[scan + 1] - x[scan]) / (t[scan + 1] - t[scan]) > factor * slope)[0]
-        if steep.size == 0:
-            raise DeadTimeError(f"ramp starting at {begin:.6g} s shows no snap")
-        levels.append(x[scan[steep[0]]])
-
-    if not levels:
-        raise DeadTimeError(f"no complete ramp of x after {start:.6g} s")
-    return float(np.mean(levels))
+    dead_time, charge, residual = [], [], []
+    for cell in range(CELLS):
+        current, delay = currents[:, cell], delays[:, cell]
+        ordered = np.sort(current)
+        if np.any(np.diff(ordered) <= 1e-9 * ordered[1:]):
+            raise DeadTimeError(f"cell {cell}: repeated current in {current.tolist()}")
+        inverse = 1.0 / current
+        scale = inverse.mean()
+        design = np.column_stack([inverse / scale, np.ones_like(inverse)])
+        (slope, intercept), *_ = np.linalg.lstsq(design, delay, rcond=None)
+        if not (np.isfinite(slope) and np.isfinite(intercept)):
+            raise DeadTimeError(f"cell {cell}: fit did not give finite values")
+        if intercept <= 0:
+            raise DeadTimeError(f"cell {cell}: fitted dead time {intercept:.4g} s is not positive")
+        fitted = slope / scale * inverse + intercept
+        dead_time.append(float(intercept))
+        charge.append(float(slope / scale))
+        residual.append(float(np.max(np.abs(delay - fitted))))
+    worst_cell = int(np.argmax(dead_time))
+    return DeadTimeFit(dead_time=tuple(dead_time), charge=tuple(charge),
+                       residual=tuple(residual), worst_cell=worst_cell,
+                       worst=dead_time[worst_cell])

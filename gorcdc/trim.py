@@ -3,7 +3,7 @@
 import math
 
 from gorcdc import MeasurementError
-from gorcdc.counting import span_from_counts
+from gorcdc.counting import CountingError, span_from_counts
 
 CODES = 32
 
@@ -46,7 +46,10 @@ def neighbour(code, ratio):
 
 def code_from_counts(n_low, n_high, n_clocks, f_clk, target_hz):
     """Code computed from the counts at code 0, at 0 nA (n_low) and 200 nA (n_high)."""
-    span = span_from_counts(n_low, n_high, n_clocks, f_clk)
+    try:
+        span = span_from_counts(n_low, n_high, n_clocks, f_clk)
+    except CountingError as error:
+        raise TrimError(f"counts give no span: {error}") from None
     return code_for_ratio(target_hz / span), span
 
 

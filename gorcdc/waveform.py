@@ -178,3 +178,72 @@ def value_at(t, y, times):
             f"sample times {times.min():.6g} to {times.max():.6g} s fall outside "
             f"the waveform ({t[0]:.6g} to {t[-1]:.6g} s)")
     return np.interp(times, t, y)
+
+
+def check_reaches(t, t_stop):
+    """Raise WaveformError unless the waveform's last time reaches t_stop.
+
+    A run cut short (a crash, a time-step failure, a file cut in copying) must
+    never give numbers, so every measurement that reads up to a time checks
+    here first. A relative slack of 1e-6 of t_stop allows for printed digits.
+    """
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size == 0:
+        raise WaveformError(f"time has shape {t.shape}, expected a non-empty flat array")
+    if not np.all(np.isfinite(t)):
+        raise WaveformError("time holds non-finite values")
+    try:
+        t_stop = float(t_stop)
+    except (TypeError, ValueError):
+        raise WaveformError(f"stop time must be a number, got {t_stop!r}") from None
+    if not np.isfinite(t_stop):
+        raise WaveformError(f"stop time must be finite, got {t_stop}")
+    if t[-1] < t_stop - 1e-6 * abs(t_stop):
+        raise WaveformError(
+            f"waveform ends at {t[-1]:.6g} s, before {t_stop:.6g} s: the run is "
+            f"truncated or stalled")
+
+
+def window_edges(t, y, vdd, begin, end, edge="rising", drift=0.002, min_edges=4):
+    """Edges of y (as edges() finds them) with begin <= time <= end, checked for steady toggling.
+
+    Raises WaveformError when the waveform does not reach end, when fewer than
+    min_edges edges lie in the window, when the mean period of the second half
+    of the window's periods differs from that of the first half by more than
+    drift (relative), as when the window starts before the ring has settled,
+    or when the last edge lies more than 1.5 mean periods before end, so the
+    signal stopped toggling inside the window.
+    """
+    t, y = check_trace(t, y)
+    try:
+        begin, end, drift = float(begin), float(end), float(drift)
+    except (TypeError, ValueError):
+        raise WaveformError("begin, end and drift must be numbers") from None
+    if not (np.isfinite(begin) and np.isfinite(end) and begin < end):
+        raise WaveformError(f"window {begin:.6g} to {end:.6g} s is empty or not finite")
+    if not (np.isfinite(drift) and drift >= 0):
+        raise WaveformError(f"drift must be a finite, non-negative fraction, got {drift}")
+    if isinstance(min_edges, bool) or not isinstance(min_edges, (int, np.integer)) or min_edges < 3:
+        raise WaveformError(f"min_edges must be an integer of at least 3, got {min_edges!r}")
+    check_reaches(t, end)
+    found = edges(t, y, vdd, edge, start=begin)
+    found = found[found <= end]
+    if found.size < min_edges:
+        raise WaveformError(
+            f"{found.size} {edge} edges in {begin:.6g} to {end:.6g} s, need {min_edges}")
+    periods = np.diff(found)
+    half = periods.size // 2
+    first, second = periods[:half].mean(), periods[periods.size - half:].mean()
+    change = second / first - 1
+    if abs(change) > drift:
+        raise WaveformError(
+            f"the period drifts by {100 * change:+.3f}% inside {begin:.6g} to {end:.6g} s "
+            f"(first half {first:.6g} s, second half {second:.6g} s), more than "
+            f"{100 * drift:.3g}%: the window starts before the ring settles")
+    period = periods.mean()
+    gap = end - found[-1]
+    if gap > 1.5 * period:
+        raise WaveformError(
+            f"last {edge} edge at {found[-1]:.6g} s lies {gap / period:.2f} mean periods "
+            f"before the window end {end:.6g} s: the signal stopped toggling")
+    return found

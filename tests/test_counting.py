@@ -199,3 +199,13 @@ def test_span_rejects(n_low, n_high, n_clocks):
 
 def test_error_is_a_measurement_error():
     assert issubclass(CountingError, MeasurementError)
+
+
+def test_illegal_patterns_before_the_window_are_not_errors():
+    # 11111 at sample 2 is before the window of samples 3 and 4: it repeats the last
+    # advance (2) but is no error of the counted window
+    patterns = [0b00101, 0b10010, 0b11111, 0b00101, 0b10010]
+    result = count_steps(patterns, 2, start=2)
+    assert result.errors == 0
+    assert result.advances == (1, 2)
+    assert count_steps(patterns, 3, start=1).errors == 1

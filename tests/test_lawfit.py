@@ -67,3 +67,15 @@ def test_rejects_bad_points(currents, frequencies, message):
 
 def test_error_is_a_measurement_error():
     assert issubclass(LawFitError, MeasurementError)
+
+
+def test_fit_giving_a_negative_period_is_rejected():
+    # 1/I at 1 to 5 units and a period that jumps only at the last point: the line
+    # rises (Q > 0) but runs below zero at the first point
+    currents = 500e-9 / np.arange(1, 6)
+    periods = np.array([1e-9, 1e-9, 1e-9, 1e-9, 1e-6])
+    inverse = 1 / currents
+    slope, intercept = np.polyfit(inverse, periods, 1)
+    assert slope > 0 and slope * inverse[0] + intercept < 0
+    with pytest.raises(LawFitError, match="negative period"):
+        fit_law(currents, 1 / (5 * periods))

@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from gorcdc.counting import CountingError
 from gorcdc.trim import (CODES, TrimError, code_for_ratio, code_from_counts, gain_ratio, next_code,
                          neighbour, pick)
 
@@ -38,11 +39,6 @@ def test_code_from_counts():
     assert code == code_for_ratio(400 / 290)
     # one step more at the top moves the span by 0.2 kHz only
     assert code_from_counts(1250, 2701, 1000, 1e6, 400e3)[0] == code
-
-
-def test_swapped_counts_are_rejected():
-    with pytest.raises(Exception):
-        code_from_counts(2700, 1250, 1000, 1e6, 400e3)
 
 
 @pytest.mark.parametrize("candidates", [[(12, 396e3), (13, 403e3)], [(13, 403e3), (12, 396e3)]])
@@ -82,3 +78,28 @@ def test_next_code_walks_until_bracketed():
 def test_next_code_needs_a_count():
     with pytest.raises(TrimError):
         next_code({}, 400e3)
+
+
+def test_nearest_code_is_on_a_log_scale():
+    # between the geometric mean of two codes' ratios (the log-scale midpoint) and their
+    # arithmetic mean (the linear one), log picks the upper code and linear the lower
+    low, high = gain_ratio(20), gain_ratio(21)
+    geometric, arithmetic = math.sqrt(low * high), (low + high) / 2
+    ratio = (geometric + arithmetic) / 2
+    assert geometric < ratio < arithmetic
+    assert min(range(CODES), key=lambda code: abs(gain_ratio(code) - ratio)) == 20
+    assert code_for_ratio(ratio) == 21
+
+
+@pytest.mark.parametrize("n_low, n_high", [(2700, 1250), (1250, 1250)])
+def test_counts_not_rising_raise_a_trim_error(n_low, n_high):
+    with pytest.raises(TrimError, match="not above") as caught:
+        code_from_counts(n_low, n_high, 1000, 1e6, 400e3)
+    assert not isinstance(caught.value, CountingError)
+
+
+def test_bad_count_arguments_raise_a_trim_error():
+    for arguments in [(1250, 2700, 0, 1e6), (-1, 2700, 1000, 1e6), (1250, 2700.0, 1000, 1e6)]:
+        with pytest.raises(TrimError) as caught:
+            code_from_counts(*arguments, 400e3)
+        assert not isinstance(caught.value, CountingError)

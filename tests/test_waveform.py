@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from gorcdc import MeasurementError
-from gorcdc.waveform import WaveformError, crossings, edges, read_wrdata, value_at
+from gorcdc.waveform import (WaveformError, check_reaches, crossings, edges, read_wrdata, value_at,
+                             window_edges)
 
 RING_NAMES = ["time"] + [f"x{cell}" for cell in range(5)] + [f"phi{cell}" for cell in range(5)]
 
@@ -139,3 +140,114 @@ def test_edges_reject_bad_edge_name():
     t, y = _edge_with_dip()
     with pytest.raises(WaveformError):
         edges(t, y, 1.8, "up")
+
+
+def test_edges_dip_after_the_far_level():
+    # falls at 5.5 ns; rises through 0.9 V at 10.5 ns and past 1.35 V, dips back to 0.7 V
+    # (below vdd/2, above 0.45 V) at 12 ns and rises on; falls at 14.5 ns past 0.45 V,
+    # kicks back up to 1.1 V (above vdd/2, below 1.35 V) at 16 ns and falls on
+    t = np.array([0, 5, 6, 10, 11, 12, 13, 14, 15, 16, 17, 20]) * 1e-9
+    y = np.array([1.8, 1.8, 0, 0, 1.8, 0.7, 1.8, 1.8, 0, 1.1, 0, 0])
+    assert crossings(t, y, 1.35, "rising").size == 2
+    assert crossings(t, y, 0.45, "falling").size == 3
+    # one edge each: a dip after the far level neither re-arms the edge nor fires it twice
+    assert edges(t, y, 1.8, "rising") == pytest.approx([10.5e-9])
+    assert edges(t, y, 1.8, "falling") == pytest.approx([5.5e-9, 14.5e-9])
+
+
+def test_edges_dip_after_the_far_level_not_through_the_middle():
+    # a dip from 1.8 V to 1.2 V after the edge: no new vdd/2 crossing, still one edge
+    t = np.array([0, 10, 11, 12, 13, 20, 21, 22, 23, 30]) * 1e-9
+    y = np.array([0, 0, 1.8, 1.2, 1.8, 1.8, 0, 0.6, 0, 0])
+    assert crossings(t, y, 1.35, "rising").size == 2
+    assert edges(t, y, 1.8, "rising") == pytest.approx([10.5e-9])
+    assert edges(t, y, 1.8, "falling") == pytest.approx([20.5e-9])
+
+
+def test_edges_old_return_does_not_rearm():
+    # a full cycle first, so a return to the near level lies before the dipping edge
+    t = np.array([0, 1, 2, 3, 4, 5, 6, 7, 8, 9]) * 1e-9
+    y = np.array([0, 1.8, 1.8, 0, 0, 1.8, 0.6, 1.8, 1.8, 1.8])
+    assert edges(t, y, 1.8, "rising") == pytest.approx([0.5e-9, 4.5e-9])
+    assert edges(t, y, 1.8, "falling") == pytest.approx([2.5e-9])
+
+
+# window checks
+
+def clock(rises, t_stop, high=0.5e-6, swing=1.8, edge=2e-9):
+    """Square wave rising (vdd/2) at each of rises and falling high later, sampled to t_stop."""
+    times, values = [0.0], [0.0]
+    for rise in rises:
+        for moment, level in ((rise, swing), (rise + high, 0.0)):
+            times.extend([moment - edge / 2, moment + edge / 2])
+            values.extend([values[-1], level])
+    times.append(t_stop)
+    values.append(values[-1])
+    return np.array(times), np.array(values)
+
+
+def test_check_reaches():
+    t = np.linspace(0, 10e-6, 11)
+    check_reaches(t, 10e-6)
+    check_reaches(t, 10e-6 * (1 + 0.5e-6))
+    check_reaches(t, 5e-6)
+    with pytest.raises(WaveformError, match="truncated"):
+        check_reaches(t, 10e-6 * (1 + 2e-6))
+    with pytest.raises(WaveformError, match="truncated"):
+        check_reaches(t[:8], 10e-6)
+    with pytest.raises(WaveformError):
+        check_reaches(t, float("nan"))
+
+
+def test_window_edges_of_a_steady_clock():
+    t, y = clock(np.arange(1, 10) * 1e-6, 10e-6)
+    found = window_edges(t, y, 1.8, 2.5e-6, 9.8e-6)
+    assert found == pytest.approx(np.arange(3, 10) * 1e-6)
+    falling = window_edges(t, y, 1.8, 2.4e-6, 9.8e-6, edge="falling")
+    assert falling == pytest.approx(np.arange(2.5, 10) * 1e-6)
+
+
+def test_window_edges_need_the_whole_window():
+    t, y = clock(np.arange(1, 10) * 1e-6, 10e-6)
+    with pytest.raises(WaveformError, match="truncated"):
+        window_edges(t, y, 1.8, 2.5e-6, 10.5e-6)
+
+
+def test_window_edges_need_enough_edges():
+    t, y = clock(np.arange(1, 10) * 1e-6, 10e-6)
+    with pytest.raises(WaveformError, match="3 rising edges.*need 4"):
+        window_edges(t, y, 1.8, 2.5e-6, 5.2e-6)
+    assert window_edges(t, y, 1.8, 2.5e-6, 5.2e-6, min_edges=3).size == 3
+
+
+@pytest.mark.parametrize("growth, drifts", [(0.0002, False), (0.003, True), (-0.003, True)])
+def test_window_edges_catch_a_drifting_period(growth, drifts):
+    # each period longer than the last by growth, so the halves differ by about 5 growth
+    periods = 1e-6 * (1 + growth) ** np.arange(9)
+    rises = 1e-6 + np.concatenate([[0], np.cumsum(periods)])
+    t, y = clock(rises, rises[-1] + 0.9e-6)
+    if drifts:
+        with pytest.raises(WaveformError, match="drifts"):
+            window_edges(t, y, 1.8, 0.5e-6, rises[-1] + 0.5e-6)
+    else:
+        assert window_edges(t, y, 1.8, 0.5e-6, rises[-1] + 0.5e-6).size == 10
+    # a looser drift limit lets the same window through
+    assert window_edges(t, y, 1.8, 0.5e-6, rises[-1] + 0.5e-6, drift=0.05).size == 10
+
+
+def test_window_edges_catch_a_ring_that_stops():
+    t, y = clock(np.arange(1, 7) * 1e-6, 10e-6)
+    with pytest.raises(WaveformError, match="stopped toggling"):
+        window_edges(t, y, 1.8, 0.5e-6, 10e-6)
+    # the last edge 1.4 periods before the end is still fine
+    assert window_edges(t, y, 1.8, 0.5e-6, 7.4e-6).size == 6
+
+
+@pytest.mark.parametrize("begin, end, drift, min_edges", [
+    (5e-6, 5e-6, 0.002, 4), (6e-6, 5e-6, 0.002, 4), (0.0, float("nan"), 0.002, 4),
+    (0.0, 9e-6, -0.1, 4), (0.0, 9e-6, 0.002, 2), (0.0, 9e-6, 0.002, 4.5),
+])
+def test_window_edges_reject_bad_window(begin, end, drift, min_edges):
+    t, y = clock(np.arange(1, 10) * 1e-6, 10e-6)
+    with pytest.raises(WaveformError):
+        window_edges(t, y, 1.8, begin, end, drift=drift, min_edges=min_edges)

@@ -1,6 +1,5 @@
 """Writes the synthetic wrdata cases in this folder: python3 tests/cases/make_cases.py [folder]."""
 
-import math
 import pathlib
 import sys
 
@@ -25,11 +24,22 @@ UP = 0.9e-9            # x[k] at V_TH to phi[k] at vdd/2
 DOWN = 1.1e-9          # phi[k] rising to phi[k+1] falling, both at vdd/2
 STARTUP_STEPS = 10
 STARTUP_EXTRA = 3e-9
+CASE_STEPS = 30
 
-# soft knee, x = s u + A exp((u - R)/tau) with A = 2 s tau
-KNEE_SLOPE = VTH / RAMP
-KNEE_TAU = 5e-9
-KNEE_STEP = 50e-12
+# worst-cell cases: ramps, UP and DOWN all differ per cell; dead times 1.2 to 2.8 ns
+RAMP_OFFSETS = (0.0, 0.4, 0.8, 1.2, 1.6)                # ns shorter than RAMP
+UPS = (0.5, 0.9, 0.7, 1.3, 1.0)                          # ns
+DOWNS = (0.7, 0.7, 1.3, 1.1, 1.8)                        # ns
+
+# cases at five input currents, delay t_d + S / I_cell per cell
+LAW_CURRENTS = (200e-9, 250e-9, 300e-9, 350e-9, 400e-9)
+LAW_STEPS = 25
+MISMATCH = (1.0, 0.99, 1.012, 1.004, 0.993)             # mirror output / input, per cell
+LOAD = (125e-15, 124e-15, 126e-15, 125.5e-15, 124.5e-15)  # C_L, F
+LAW_DEAD_TIME = (1.6e-9, 1.8e-9, 2.0e-9, 2.3e-9, 1.9e-9)  # t_d, s
+LAW_CHARGE = (0.10e-15, 0.14e-15, 0.12e-15, 0.08e-15, 0.16e-15)  # S, C
+UP_SHARE = 0.45
+HELD = 1.05            # mirror current while x is held low, relative to the ramp mean
 
 
 def header(names):
@@ -53,6 +63,8 @@ class Trace:
         self.points = [(0.0, level)]
 
     def move(self, begin, end, level):
+        # breakpoints at the printed precision, so that a sample lies on each
+        begin, end = float(f"{begin:.8e}"), float(f"{end:.8e}")
         self.points.append((begin, self.points[-1][1]))
         self.points.append((end, level))
 
@@ -64,11 +76,33 @@ class Trace:
         return np.interp(times, t, v)
 
 
-def ring(ramps, steps, startup_steps=0):
-    """Five-cell ring driven by its own edge sequence, one ramp per step."""
+def per_cell(value):
+    """A scalar for every cell, or one value per cell."""
+    values = list(value) if np.ndim(value) else [value] * CELLS
+    assert len(values) == CELLS
+    return values
+
+
+def ring(ramps, steps, startup_steps=0, up=UP, down=DOWN, currents=None, coarse=COARSE):
+    """Five-cell ring driven by its own edge sequence, one ramp per step.
+
+    Cell k's ramp runs from phi[k-1] falling to x[k] at V_TH, phi[k] rises
+    up[k] later and phi[k+1] falls down[k] after that, so the dead time of
+    cell k is up[k] + down[k]. With currents (one per cell), five current
+    traces follow too: the mirror current into x[k] falls linearly from HELD
+    to 2 - HELD times currents[k] over each ramp, so its ramp mean is
+    currents[k]; it drops to 0 while x is high and returns to HELD times
+    currents[k] while x is held low.
+    """
+    up, down = per_cell(up), per_cell(down)
     x = [Trace(VDD if cell in (0, 2) else 0.0) for cell in range(CELLS)]
     phi = [Trace(VDD if cell in (0, 2, 3) else 0.0) for cell in range(CELLS)]
     phi[3].move(FIRST_RELEASE - EDGE / 2, FIRST_RELEASE + EDGE / 2, 0.0)
+    current = []
+    if currents is not None:
+        currents = per_cell(currents)
+        current = [Trace(0.0 if cell in (0, 2) else HELD * currents[cell])
+                   for cell in range(CELLS)]
 
     release = FIRST_RELEASE
     for step in range(steps):
@@ -78,62 +112,64 @@ def ring(ramps, steps, startup_steps=0):
         x[cell].move(release, crossing, VTH)
         x[cell].move(crossing, crossing + SNAP, VDD)
 
-        rise = crossing + UP
+        rise = crossing + up[cell]
         phi[cell].move(rise - EDGE / 2, rise + EDGE / 2, VDD)
         x[after].move(rise, rise + DISCHARGE, 0.0)
+        if current:
+            current[cell].move(release, crossing, (2 - HELD) * currents[cell])
+            current[cell].move(crossing, crossing + SNAP, 0.0)
+            current[after].move(rise, rise + DISCHARGE, HELD * currents[after])
 
-        release = rise + DOWN + (STARTUP_EXTRA if step < startup_steps else 0.0)
+        release = rise + down[cell] + (STARTUP_EXTRA if step < startup_steps else 0.0)
         phi[after].move(release - EDGE / 2, release + EDGE / 2, 0.0)
 
     end = release + 50e-9
-    breakpoints = {time for trace in x + phi for time in trace.times()}
-    breakpoints.update(np.arange(0.0, end, COARSE))
+    traces = x + phi + current
+    breakpoints = {time for trace in traces for time in trace.times()}
+    breakpoints.update(np.arange(0.0, end, coarse))
     # round to the printed precision first, so no two rows share a time
     times = np.unique([float(f"{time:.8e}") for time in breakpoints if time <= end])
-    return times, [trace.sample(times) for trace in x], [trace.sample(times) for trace in phi]
+    waves = [trace.sample(times) for trace in traces]
+    return times, waves[:CELLS], waves[CELLS:2 * CELLS], waves[2 * CELLS:]
 
 
-def ring_case(ramps, steps, startup_steps=0, with_x=True):
-    times, x, phi = ring(ramps, steps, startup_steps)
+def ring_case(ramps, steps, startup_steps=0, with_x=True, up=UP, down=DOWN, currents=None,
+              coarse=COARSE):
+    times, x, phi, current = ring(ramps, steps, startup_steps, up, down, currents, coarse)
     names = ["time"] + [f"phi{cell}" for cell in range(CELLS)]
     columns = [times] + phi
     if with_x:
         names[1:1] = [f"x{cell}" for cell in range(CELLS)]
         columns[1:1] = x
+    if current:
+        names += [f"i{cell}" for cell in range(CELLS)]
+        columns += current
     return wrdata(names, columns)
 
 
-def knee_case(ramps=3):
-    amplitude = 2 * KNEE_SLOPE * KNEE_TAU
-    hold, high = 20e-9, 30e-9
+def law_case(current):
+    """Ring at one input current: ramps C_L V_TH / I_k and delays t_d + S / I_k per cell."""
+    cells = np.array(MISMATCH) * current
+    ramps = np.array(LOAD) * VTH / cells
+    delays = np.array(LAW_DEAD_TIME) + np.array(LAW_CHARGE) / cells
+    up = UP_SHARE * delays
+    return ring_case(list(ramps), LAW_STEPS, up=list(up), down=list(delays - up),
+                     currents=list(cells), coarse=2 * COARSE)
 
-    def level(u):
-        return (KNEE_SLOPE * u + amplitude * np.exp((u - RAMP) / KNEE_TAU)
-                - amplitude * math.exp(-RAMP / KNEE_TAU))
 
-    top = RAMP + KNEE_TAU * math.log((VDD - KNEE_SLOPE * RAMP) / amplitude)
-    while level(top) < VDD:
-        top += 1e-12
-    coarse = np.arange(0.0, RAMP - 30e-9, 5e-9)
-    dense = np.arange(RAMP - 30e-9, top, KNEE_STEP)
-    ramp = np.concatenate([coarse, dense, [top]])
-
-    times, values = [0.0], [0.0]
-    begin = hold
-    for _ in range(ramps):
-        times.extend(begin + ramp)
-        values.extend(np.minimum(level(ramp), VDD))
-        times.extend([begin + top + high, begin + top + high + DISCHARGE])
-        values.extend([VDD, 0.0])
-        begin = times[-1] + hold
-    times.append(begin)
-    values.append(0.0)
-    return wrdata(["time", "x0"], [np.array(times), np.array(values)])
+def slow_cell(cell):
+    """One cell at 6 ns among four at 2 ns, its rise and fall both slow."""
+    up, down = [UP] * CELLS, [DOWN] * CELLS
+    up[cell], down[cell] = 2.6e-9, 3.4e-9
+    return ring_case([RAMP] * CELLS, CASE_STEPS, up=up, down=down)
 
 
 def cases():
     equal = [RAMP] * CELLS
-    offsets = np.array([0.0, 0.4, 0.8, 1.2, 1.6]) * 1e-9
+    offsets = np.array(RAMP_OFFSETS) * 1e-9
+    ups, downs = np.array(UPS) * 1e-9, np.array(DOWNS) * 1e-9
+    short = list(equal)
+    short[3] = 0.99 * RAMP
     good = ring_case(equal, 40, STARTUP_STEPS)
     rows = good.split("\n")
     cut = "\n".join(rows[:60]) + "\n" + rows[60][: len(rows[60]) // 2]
@@ -142,12 +178,16 @@ def cases():
     garbled = rows[:40] + [rows[40].replace("e-0", "e-0x", 1)] + rows[41:80]
     short_row = rows[:40] + [rows[40].rsplit(None, 1)[0]] + rows[41:80]
     backwards = rows[:40] + [rows[41], rows[40]] + rows[42:80]
-    return {
+    found = {
         "ring_equal.txt": good,
-        "ring_increasing.txt": ring_case(list(RAMP - offsets), 40),
-        "ring_decreasing.txt": ring_case(list(RAMP - offsets[::-1]), 40),
+        "ring_increasing.txt": ring_case(list(RAMP - offsets), CASE_STEPS,
+                                         up=list(ups), down=list(downs)),
+        "ring_decreasing.txt": ring_case(list(RAMP - offsets[::-1]), CASE_STEPS,
+                                         up=list(ups[::-1]), down=list(downs[::-1])),
+        "ring_slow_first.txt": slow_cell(0),
+        "ring_slow_last.txt": slow_cell(CELLS - 1),
+        "ring_short_ramp.txt": ring_case(short, CASE_STEPS),
         "ring_count.txt": ring_case(equal, 45, with_x=False),
-        "knee.txt": knee_case(),
         "empty.txt": STAMP,
         "header_only.txt": "\n".join(rows[:2]) + "\n",
         "truncated.txt": cut,
@@ -156,6 +196,9 @@ def cases():
         "short_row.txt": "\n".join(short_row) + "\n",
         "time_backwards.txt": "\n".join(backwards) + "\n",
     }
+    for current in LAW_CURRENTS:
+        found[f"ring_law_{round(current * 1e9)}.txt"] = law_case(current)
+    return found
 
 
 def main(folder):
