@@ -9,10 +9,11 @@ class WaveformError(MeasurementError):
     pass
 
 
-def read_wrdata(path, names=None):
+def read_wrdata(path, names=None, scale="time"):
     """Read a file written by ngspice `wrdata` with wr_singlescale and wr_vecnames.
 
-    Returns a dict from vector name to a float array, with "time" first.
+    Returns a dict from vector name to a float array, with the scale first
+    ("time", or "v-sweep" for a DC sweep).
     Leading lines that start with "#" are skipped. When names is given, only
     "time" and those vectors are returned, and each must be present.
     """
@@ -34,8 +35,8 @@ def read_wrdata(path, names=None):
     if not body or not body[0].strip():
         raise WaveformError(f"{path}: empty file, no header line")
     header = body[0].split()
-    if header[0] != "time":
-        raise WaveformError(f"{path}: first vector is {header[0]!r}, expected 'time'")
+    if header[0] != scale:
+        raise WaveformError(f"{path}: first vector is {header[0]!r}, expected {scale!r}")
     if len(set(header)) != len(header):
         raise WaveformError(f"{path}: repeated vector name in header")
 
@@ -72,7 +73,7 @@ def read_wrdata(path, names=None):
     steps = np.diff(values[:, 0])
     if np.any(steps <= 0):
         bad = int(np.argmax(steps <= 0)) + first_row + 1
-        raise WaveformError(f"{path}:{bad}: time is not strictly increasing")
+        raise WaveformError(f"{path}:{bad}: {scale} is not strictly increasing")
 
     waves = {name: values[:, column] for column, name in enumerate(header)}
     if names is None:
@@ -84,7 +85,7 @@ def read_wrdata(path, names=None):
         raise WaveformError(
             f"{path}: missing vector(s) {', '.join(missing)}; "
             f"file has {', '.join(header)}")
-    selected = {"time": waves["time"]}
+    selected = {scale: waves[scale]}
     for name in names:
         selected[name] = waves[name]
     return selected

@@ -64,6 +64,19 @@ def test_rejects_bad_text(tmp_path, text, message):
         read_wrdata(path)
 
 
+def test_reads_a_dc_sweep(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(" v-sweep  v(b)\n 0.0 1.8\n 0.5 1.7\n 1.0 0.1\n")
+    waves = read_wrdata(path, ["v(b)"], scale="v-sweep")
+    assert list(waves) == ["v-sweep", "v(b)"]
+    assert waves["v(b)"] == pytest.approx([1.8, 1.7, 0.1])
+    with pytest.raises(WaveformError, match="expected 'time'"):
+        read_wrdata(path)
+    path.write_text(" v-sweep  v(b)\n 0.0 1.8\n 0.0 1.7\n")
+    with pytest.raises(WaveformError, match="v-sweep is not strictly increasing"):
+        read_wrdata(path, scale="v-sweep")
+
+
 def test_error_is_a_measurement_error():
     assert issubclass(WaveformError, MeasurementError)
 
