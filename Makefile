@@ -4,12 +4,12 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/gorcdc.toml
 
-.PHONY: all convert rtl test test-python test-rtl signoff cases clean
+.PHONY: all convert python-packages rtl test test-python test-rtl signoff cases clean
 
 # main job: the whole channel converts a 0 to 200 nA step at typical
 all: convert
 
-convert: rtl
+convert: python-packages rtl
 	signoff sim $(CONFIG) channel --corner tt
 
 rtl: $(BUILD)/decimator_tb.vvp $(BUILD)/decimator_reset_tb.vvp $(BUILD)/decimator_cosim.vvp
@@ -26,10 +26,14 @@ $(BUILD)/decimator_cosim.vvp: rtl/decimator_cosim.sv rtl/decimator.sv | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
+# Python packages that the benches, measurements and tests import
+python-packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
+
 # what CI runs
 test: test-python test-rtl signoff
 
-test-python:
+test-python: python-packages
 	$(PYTHON) -m pytest -q tests
 
 test-rtl: rtl
@@ -37,7 +41,7 @@ test-rtl: rtl
 	vvp -n $(BUILD)/decimator_reset_tb.vvp
 
 # every configuration in signoff/ (the locked limits files are included by them)
-signoff:
+signoff: python-packages
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 

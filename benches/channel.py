@@ -1,21 +1,28 @@
 """Whole channel at one corner: production trim, then a 0 to 200 nA step decoded by the decimator RTL."""
 
+import math
 import subprocess
-
-import numpy as np
 
 from channel_sim import (F_CLK, ROOT, SPAN_TARGET, BenchError, corner, production_trim,
                          ring_rate, run_bench, step_transient)
 
 WINDOW = 100
-T_RESET = 1.5e-6
-T_EN = 2e-6
-LOW_START = 20          # clock index of the first window edge
-T_STEP = 122e-6
-HIGH_START = 157
+RATIO = 125
+T_RESET = 0.2e-6
+T_EN = 0.7e-6
+LOW_START = 25          # clock index of the first window edge
+T_STEP = 127e-6
 READ_AFTER = 0.3e-6     # after the rising edge at 0.5 us + k us
 
-COUNT_BITS = [f"count{bit}" for bit in range(16)]
+# The decimator drops the first two words after en, so the first valid one
+# comes 3 * RATIO clocks after the edge that samples en high.
+EN_CLOCK = math.ceil((T_EN - 0.5e-6) * F_CLK)
+WORD_CLOCK = EN_CLOCK + 3 * RATIO
+HIGH_START = WORD_CLOCK - WINDOW - 6
+T_STOP = 0.5e-6 + WORD_CLOCK / F_CLK + 0.5e-6
+
+STATUS = ["error"] + [f"count{bit}" for bit in range(15, -1, -1)]
+WORD = ["valid"] + [f"data{bit}" for bit in range(16, -1, -1)]
 
 
 def build_decimator(run):
@@ -29,28 +36,61 @@ def build_decimator(run):
 
 
 def decimator_lines(vvp, vdd):
-    status = ["error"] + [f"count{bit}" for bit in range(15, -1, -1)]
-    word = ["valid"] + [f"data{bit}" for bit in range(16, -1, -1)]
-    digital = lambda names: " ".join(f"{name}_d" for name in names)
+    # The outputs stay event nodes and are dumped to a VCD, so no bridge back
+    # to analog adds time points. Both output vectors go in one port list,
+    # because d_cosim reads a third list as inouts.
+    outputs = " ".join(f"{name}_d" for name in STATUS + WORD)
     return f"""* decimator RTL through Icarus
 vrst rst_src 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 2e-9:g} {vdd})
 rrst rst_src rst_n 1k
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n)
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model decimator_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"]
 aadc [clk rst_n en ph4 ph3 ph2 ph1 ph0] [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
-adec [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] [{digital(status)}] [{digital(word)}] decimator_vvp
-adac [{digital(status + word)}] [{' '.join(status + word)}] to_analog
+adec [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] [{outputs}] decimator_vvp
 """
 
 
-def count_at(wave, vdd, clock):
-    t = 0.5e-6 + clock / F_CLK + READ_AFTER
-    bits = [np.interp(t, wave["time"], wave[f"v({name})"]) for name in COUNT_BITS]
-    for bit, level in enumerate(bits):
-        if 0.1 * vdd < level < 0.9 * vdd:
-            raise BenchError(f"count bit {bit} is {level:.3f} V at {t:g} s")
-    return sum(1 << bit for bit, level in enumerate(bits) if level > vdd / 2)
+def read_vcd(path):
+    """Changes of every signal in an ngspice eprvcd dump, as (time, level) lists."""
+    names, changes, scale, now = {}, {}, 1e-12, 0.0
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    with open(path, encoding="ascii") as vcd:
+        for line in vcd:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0] == "$timescale":
+                number = "".join(fields[1:-1])
+                digits = number.rstrip("munpfs")
+                scale = float(digits or 1) * units[number[len(digits):]]
+            elif fields[0] == "$var":
+                names[fields[3]] = fields[4]
+                changes[fields[4]] = []
+            elif line[0] == "#":
+                now = int(line[1:]) * scale
+            elif line[0] in "01xzXZ" and line[1:].strip() in names:
+                changes[names[line[1:].strip()]].append((now, line[0].lower()))
+    return changes
+
+
+def level(changes, name, t):
+    found = "x"
+    for time, value in changes[f"{name}_d"]:
+        if time > t:
+            break
+        found = value
+    return found
+
+
+def word_at(changes, names, t):
+    bits = "".join(level(changes, name, t) for name in names)
+    if set(bits) - {"0", "1"}:
+        raise BenchError(f"{names[0]} to {names[-1]} read {bits} at {t:g} s")
+    return int(bits, 2)
+
+
+def count_at(changes, clock):
+    return word_at(changes, STATUS[1:], 0.5e-6 + clock / F_CLK + READ_AFTER)
 
 
 def main():
@@ -60,23 +100,42 @@ def main():
     print(f"code = {code}")
 
     vvp = build_decimator(c["dir"])
-    t_stop = 0.5e-6 + (HIGH_START + WINDOW) / F_CLK + 1e-6
-    saves = " ".join(f"v({name})" for name in COUNT_BITS + ["error"])
-    wave = step_transient("channel", code, T_EN, T_STEP, t_stop,
-                          extra=decimator_lines(vvp, c["vdd"]), saves=saves)
+    outputs = " ".join(f"{name}_d" for name in STATUS + WORD)
+    wave = step_transient("channel", code, T_EN, T_STEP, T_STOP,
+                          extra=decimator_lines(vvp, c["vdd"]),
+                          control=f"eprvcd {outputs} > channel.vcd")
+    changes = read_vcd(c["dir"] / "channel.vcd")
 
-    low = (count_at(wave, c["vdd"], LOW_START + WINDOW) - count_at(wave, c["vdd"], LOW_START)) % 65536
-    high = (count_at(wave, c["vdd"], HIGH_START + WINDOW) - count_at(wave, c["vdd"], HIGH_START)) % 65536
+    # an error raised at any time voids the conversion
+    raised = [time for time, value in changes["error_d"] if value != "0" and time > T_RESET]
+    if raised:
+        raise BenchError(f"decimator error flag is {level(changes, 'error', raised[0])} "
+                         f"from {raised[0]:g} s")
+
+    low_end, high_end = LOW_START + WINDOW, HIGH_START + WINDOW
+    low = (count_at(changes, low_end) - count_at(changes, LOW_START)) % 65536
+    high = (count_at(changes, high_end) - count_at(changes, HIGH_START)) % 65536
     ideal = SPAN_TARGET * 5 * WINDOW / F_CLK
     print(f"steps_low = {low}")
     print(f"steps_high = {high}")
     print(f"step_error_pct = {100 * abs((high - low) / ideal - 1):.3f}")
 
-    begin = 0.5e-6 + LOW_START / F_CLK
-    f_low, _ = ring_rate(wave, begin, begin + WINDOW / F_CLK)
-    print(f"count_minus_timed_steps = {low - 5 * f_low * WINDOW / F_CLK:.3f}")
-    error = wave["v(error)"][-1]
-    print(f"error_flag = {int(error > c['vdd'] / 2)}")
+    for name, start, steps in (("low", LOW_START, low), ("high", HIGH_START, high)):
+        begin = 0.5e-6 + start / F_CLK
+        frequency, _ = ring_rate(wave, begin, begin + WINDOW / F_CLK)
+        suffix = "" if name == "low" else "_high"
+        print(f"count_minus_timed_steps{suffix} = {steps - 5 * frequency * WINDOW / F_CLK:.3f}")
+
+    # first valid word after the high window, against the steps counted in it
+    after = 0.5e-6 + high_end / F_CLK
+    rises = [time for time, value in changes["valid_d"] if value == "1" and time > after]
+    if not rises:
+        raise BenchError(f"no valid word between {after:g} s and the stop at {T_STOP:g} s")
+    word = word_at(changes, WORD[1:], rises[0])
+    expected = RATIO * RATIO * high / WINDOW
+    print(f"first_word = {word}")
+    print(f"first_word_expected = {expected:.1f}")
+    print(f"first_word_error_pct = {100 * (word / expected - 1):.3f}")
 
 
 if __name__ == "__main__":

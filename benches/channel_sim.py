@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from gorcdc.counting import counts_from_frequency  # noqa: E402
-from gorcdc.waveform import edges, read_wrdata  # noqa: E402
+from gorcdc.waveform import WaveformError, check_reaches, read_wrdata, window_edges  # noqa: E402
 
 F_CLK = 1e6
 SPAN_TARGET = 400e3
@@ -123,12 +123,11 @@ ren en_src en 1k
 """
 
 
-def step_transient(name, code, t_en, t_step, t_stop, extra="", saves="", control=""):
-    """The whole analog channel with a 0 to 200 nA step at t_step."""
+def channel_transient(name, code, sensor, t_en, t_stop, extra="", saves="", control=""):
+    """The whole analog channel, its input current given as PWL points; the run must reach t_stop."""
     c = corner()
-    pwl = f"0 0 {t_step:g} 0 {t_step + 100e-9:g} {FULL_SCALE:g}"
     text = common(f"gorcdc channel {name}") + SENSOR.format(
-        pwl=pwl, vdd=c["vdd"], t_en=f"{t_en:g}", t_en_end=f"{t_en + 2e-9:g}")
+        pwl=sensor, vdd=c["vdd"], t_en=f"{t_en:g}", t_en_end=f"{t_en + 2e-9:g}")
     text += pins(code, c["vdd"]) + "\n"
     text += ("xchan vdda 0 iin iref en trim0 trim1 trim2 trim3 trim4 clk "
              "ph0 ph1 ph2 ph3 ph4 gorcdc\n")
@@ -147,19 +146,36 @@ wrdata {name} {phis} {saves}
 .end
 """
     run_deck(name, text)
-    return read_wrdata(c["dir"] / name)
+    wave = read_wrdata(c["dir"] / name)
+    check_reaches(wave["time"], t_stop)
+    return wave
+
+
+def step_transient(name, code, t_en, t_step, t_stop, **options):
+    """A 0 to 200 nA step at t_step."""
+    sensor = f"0 0 {t_step:g} 0 {t_step + 100e-9:g} {FULL_SCALE:g}"
+    return channel_transient(name, code, sensor, t_en, t_stop, **options)
+
+
+def level_transient(name, code, level, t_en, t_stop, **options):
+    """A constant input current, settled from the operating point on."""
+    return channel_transient(name, code, f"0 {level:g}", t_en, t_stop, **options)
 
 
 def ring_rate(wave, begin, end):
-    """Ring frequency and step times, from phi rising edges of all cells in [begin, end]."""
+    """Ring frequency and step times, from phi rising edges of all cells in [begin, end].
+
+    Fails when a cell's period drifts by more than 0.2% inside the window or the
+    ring stops toggling before its end.
+    """
     vdd = corner()["vdd"]
     t = wave["time"]
     periods, steps = [], []
     for k in range(5):
-        rises = edges(t, wave[f"v(xchan.phi{k})"], vdd, "rising", start=begin)
-        rises = rises[rises <= end]
-        if rises.size < 2:
-            raise BenchError(f"phi{k} rose {rises.size} times in {begin:g} to {end:g} s")
+        try:
+            rises = window_edges(t, wave[f"v(xchan.phi{k})"], vdd, begin, end)
+        except WaveformError as error:
+            raise BenchError(f"phi{k}: {error}") from None
         periods.extend(np.diff(rises))
         steps.extend(rises)
     return 1.0 / float(np.mean(periods)), np.sort(np.array(steps))
@@ -175,19 +191,22 @@ def counted(frequency, steps):
     return counts_from_frequency(frequency, TRIM_CLOCKS, F_CLK, phase)
 
 
-# time plan of one trim transient; the conveyor recharges the sensor capacitance
-# after the step and needs about 30 us to settle to 0.1%
-T_EN = 1e-6
-LOW = (4e-6, 16e-6)
-T_STEP = 16e-6
-HIGH = (51e-6, 58e-6)
+# time plan of the trim runs, one at 0 nA and one at 200 nA, each settled from the
+# operating point on
+# At 0 nA the conveyor takes about 25 us after en to recover from the mirror
+# switching on, and the ring period creeps by 0.2 to 0.3% until then, so the low
+# window starts later than the high one.
+T_EN = 0.5e-6
+LOW = (24.5e-6, 40.5e-6)
+HIGH = (10.5e-6, 18.5e-6)
 
 
 def measure_code(code):
     """Timed frequencies at 0 and 200 nA, and the 1,000-clock counts they give."""
-    wave = step_transient(f"trim_code{code}", code, T_EN, T_STEP, HIGH[1])
-    f_low, steps_low = ring_rate(wave, *LOW)
-    f_high, steps_high = ring_rate(wave, *HIGH)
+    low = level_transient(f"trim_code{code}_low", code, 0, T_EN, LOW[1])
+    f_low, steps_low = ring_rate(low, *LOW)
+    high = level_transient(f"trim_code{code}_high", code, FULL_SCALE, T_EN, HIGH[1])
+    f_high, steps_high = ring_rate(high, *HIGH)
     return {
         "code": code,
         "f_low": f_low,

@@ -4,38 +4,29 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gorcdc.waveform import edges, read_wrdata
+from gorcdc.startup import start_time
+from gorcdc.waveform import read_wrdata
 
 T_EN = 1e-6
-WITHIN = 0.02
+T_STOP = {"startup_warm": 45e-6, "startup_cold": 160e-6}
 
 
-def start_time(path, vdd):
-    wave = read_wrdata(path)
-    t = wave["time"]
-    starts = []
-    for k in range(5):
-        rises = edges(t, wave[f"v(xchan.phi{k})"], vdd, "rising", start=T_EN)
-        if rises.size < 6:
-            sys.exit(f"startup_post: phi{k} rose {rises.size} times in {path.name}")
-        periods = np.diff(rises)
-        final = np.mean(periods[-3:])
-        off = np.nonzero(np.abs(periods / final - 1) > WITHIN)[0]
-        # the period that ends at rises[i + 1] is the first one of the settled run
-        settled = rises[off[-1] + 1] if off.size else rises[0]
-        starts.append(settled)
-    return (max(starts) - T_EN) * 1e6
+def measure(run, name, vdd):
+    wave = read_wrdata(run / name)
+    phi = [wave[f"v(xchan.phi{k})"] for k in range(5)]
+    return start_time(wave["time"], phi, vdd, T_EN, T_STOP[name]) * 1e6
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    print(f"start_us = {start_time(run / 'startup_warm', vdd):.3f}")
-    print(f"cold_start_us = {start_time(run / 'startup_cold', vdd):.3f}")
+    try:
+        print(f"start_us = {measure(run, 'startup_warm', vdd):.3f}")
+        print(f"cold_start_us = {measure(run, 'startup_cold', vdd):.3f}")
+    except Exception as error:
+        sys.exit(f"startup_post: {type(error).__name__}: {error}")
 
 
 if __name__ == "__main__":
