@@ -2,6 +2,7 @@
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 import subprocess
 import sys
 from pathlib import Path
@@ -201,20 +202,37 @@ LOW = (24.5e-6, 40.5e-6)
 HIGH = (10.5e-6, 18.5e-6)
 
 
+def _level_rate(code, level, window):
+    wave = level_transient(f"trim_code{code}_{'high' if level else 'low'}", code, level, T_EN,
+                           window[1])
+    return ring_rate(wave, *window)
+
+
+def measure_codes(codes):
+    """Timed frequencies at 0 and 200 nA, and the 1,000-clock counts they give, for each code.
+
+    The runs are independent single-thread ngspice runs, so up to four go at once.
+    """
+    jobs = [(code, level, window) for code in codes
+            for level, window in ((0, LOW), (FULL_SCALE, HIGH))]
+    with ThreadPoolExecutor(max_workers=min(4, len(jobs))) as pool:
+        rates = list(pool.map(lambda job: _level_rate(*job), jobs))
+    results = {}
+    for index, code in enumerate(codes):
+        (f_low, steps_low), (f_high, steps_high) = rates[2 * index:2 * index + 2]
+        results[code] = {
+            "code": code,
+            "f_low": f_low,
+            "f_high": f_high,
+            "span": f_high - f_low,
+            "n_low": counted(f_low, steps_low),
+            "n_high": counted(f_high, steps_high),
+        }
+    return results
+
+
 def measure_code(code):
-    """Timed frequencies at 0 and 200 nA, and the 1,000-clock counts they give."""
-    low = level_transient(f"trim_code{code}_low", code, 0, T_EN, LOW[1])
-    f_low, steps_low = ring_rate(low, *LOW)
-    high = level_transient(f"trim_code{code}_high", code, FULL_SCALE, T_EN, HIGH[1])
-    f_high, steps_high = ring_rate(high, *HIGH)
-    return {
-        "code": code,
-        "f_low": f_low,
-        "f_high": f_high,
-        "span": f_high - f_low,
-        "n_low": counted(f_low, steps_low),
-        "n_high": counted(f_high, steps_high),
-    }
+    return measure_codes([code])[code]
 
 
 def production_trim():
@@ -234,13 +252,13 @@ def production_trim():
                                    SPAN_TARGET)
     results = {}
 
-    def count(c):
-        result = measure_code(c)
-        result["counted"] = span_from_counts(result["n_low"], result["n_high"], TRIM_CLOCKS, F_CLK)
-        results[c] = result
+    def count(*codes):
+        for c, result in measure_codes(codes).items():
+            result["counted"] = span_from_counts(result["n_low"], result["n_high"],
+                                                 TRIM_CLOCKS, F_CLK)
+            results[c] = result
 
-    count(code)
-    count(neighbour(code, SPAN_TARGET / span0))
+    count(code, neighbour(code, SPAN_TARGET / span0))
     # where the design law missed by more than a step, walk on until the target is bracketed
     for _ in range(MAX_EXTRA_CODES):
         further = next_code({c: r["counted"] for c, r in results.items()}, SPAN_TARGET)
