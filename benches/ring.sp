@@ -1,36 +1,50 @@
-gorcdc ring: dead time per cell and the dead-time law at five currents
+gorcdc ring: cell delays and the dead-time law at five currents
 
 .include spice/trim_mirror.spice
 .include spice/ccro.spice
 .include spice/sampler.spice
 
-.param imirror=300n
-
-* supply and pins
+* supplies; the ring has its own so that its current is read apart
 vdd vdda 0 {vdd}
+vring vdda_ring 0 {vdd}
 ven en_src 0 pwl(0 0 200n 0 202n {vdd})
 ren en_src en 1k
+
+* code 12 (near the code the trim finds at tt) through 10 kOhm, as from a register
 rt0 trim0 0 10k
 rt1 trim1 0 10k
-rt2 trim2 0 10k
-rt3 trim3 0 10k
-rt4 trim4 vdda 10k
+rt2 trim2 vdda 10k
+rt3 trim3 vdda 10k
+rt4 trim4 0 10k
 vclk clk_src 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 rclk clk_src clk 50
 
 * mirror input, standing for the conveyor output
-imir mirror_in 0 dc {imirror}
+imir mirror_in 0 dc 200n
 cmir mirror_in 0 100f
 
-xtrim vdda 0 mirror_in en trim0 trim1 trim2 trim3 trim4 x0 x1 x2 x3 x4 trim_mirror
-xring vdda 0 en x0 x1 x2 x3 x4 phi0 phi1 phi2 phi3 phi4 ccro
+xtrim vdda 0 mirror_in en trim0 trim1 trim2 trim3 trim4 mx0 mx1 mx2 mx3 mx4 trim_mirror
+xring vdda_ring 0 en x0 x1 x2 x3 x4 phi0 phi1 phi2 phi3 phi4 ccro
 xsamp vdda 0 clk phi0 phi1 phi2 phi3 phi4 ph0 ph1 ph2 ph3 ph4 sampler
 
-* threshold inverter of a spare cell, swept for V_TH
-vsweep xs 0 0
-xspare vdda 0 xs 0 phis vdda 0 ccro_cell
+* 0 V ammeters, mirror output into each load node
+vp0 mx0 x0 0
+vp1 mx1 x1 0
+vp2 mx2 x2 0
+vp3 mx3 x3 0
+vp4 mx4 x4 0
 
-.save v(x0) v(x1) v(x2) v(x3) v(x4) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) v(xspare.y) v(xs)
+* spare ring held in its preset state; x4 is swept for the switching level
+vspare_en spare_en 0 0
+vsweep spare_x4 0 0
+xspare vdda 0 spare_en spare_x0 spare_x1 spare_x2 spare_x3 spare_x4 spare_phi0 spare_phi1 spare_phi2 spare_phi3 spare_phi4 ccro
+
+* one MIM unit, for C_MIM at this corner
+vunit unit 0 dc 0 ac 1
+xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+
+.save v(x0) v(x1) v(x2) v(x3) v(x4) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4)
++ i(vp0) i(vp1) i(vp2) i(vp3) i(vp4) i(vring) v(xspare.x4.b) i(vunit)
 
 .control
 set num_threads=1
@@ -38,15 +52,18 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-dc vsweep 0 2 1m
-meas dc vth_v find v(xs) when v(xspare.y)=v(xs)
-echo "vth_v = $&vth_v"
+ac lin 1 1meg 1meg
+let unit_ff = -1e15 * imag(i(vunit)) / (2 * pi * 1meg)
+echo "mim_unit_ff = $&unit_ff"
+
+dc vsweep 0 {vdd} 0.5m
+wrdata ring_sweep v(xspare.x4.b)
 
 foreach inano 200 250 300 350 400
   let ival = $inano * 1e-9
   alter imir dc = $&ival
   tran 1n 24u 0 2n
-  wrdata ring_$inano v(x0) v(x1) v(x2) v(x3) v(x4) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4)
+  wrdata ring_$inano v(x0) v(x1) v(x2) v(x3) v(x4) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) i(vp0) i(vp1) i(vp2) i(vp3) i(vp4) i(vring)
 end
 .endc
 .end

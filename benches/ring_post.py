@@ -1,48 +1,95 @@
-"""Dead time and dead-time law from the ring bench's five transients."""
+"""Cell dead times, the dead-time law and the ring current from the ring bench's runs."""
 
 import os
 import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np
 
-from gorcdc.deadtime import measure_dead_time
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # noqa: E402
+
+from gorcdc import MeasurementError
+from gorcdc.deadtime import cell_delays, fit_dead_time, ramp_currents, switching_level
 from gorcdc.lawfit import fit_law
-from gorcdc.waveform import read_wrdata
+from gorcdc.waveform import check_reaches, edges, read_wrdata
 
 CURRENTS_NA = (200, 250, 300, 350, 400)
-SETTLE = 6e-6
+T_STOP = 24e-6
+WINDOW = (10e-6, 23.4e-6)
+MIM_UNITS = 3
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def printed(log, name):
+    found = re.findall(rf"^{name} = (\S+)$", log, re.M)
+    if len(found) != 1:
+        raise MeasurementError(f"the deck printed {len(found)} values of {name}, expected one")
+    return float(found[0])
+
+
+def period_mean(wave, vdd, current):
+    """Mean of a current over whole periods of phi0 in the window."""
+    t = wave["time"]
+    rises = edges(t, wave["v(phi0)"], vdd, "rising", start=WINDOW[0])
+    rises = rises[rises <= WINDOW[1]]
+    keep = (t >= rises[0]) & (t <= rises[-1])
+    return np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     log = (run / "run.log").read_text()
-    found = re.findall(r"^vth_v = (\S+)$", log, re.M)
-    if len(found) != 1:
-        sys.exit("ring_post: the deck printed no single vth_v")
-    vth = float(found[0])
+    unit = printed(log, "mim_unit_ff") * 1e-15
+    cell = (ROOT / "spice" / "ccro.spice").read_text().split(".ends ccro_cell")[0]
+    if cell.count("sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8") != MIM_UNITS:
+        raise MeasurementError(f"spice/ccro.spice no longer has {MIM_UNITS} MIM units of 3.8 um a cell")
 
-    frequencies, worst, means = [], [], []
+    sweep = read_wrdata(run / "ring_sweep", ["v(xspare.x4.b)"], scale="v-sweep")
+    level = switching_level(sweep["v-sweep"], sweep["v(xspare.x4.b)"], vdd)
+
+    currents, delays, frequencies = [], [], []
     for current in CURRENTS_NA:
         wave = read_wrdata(run / f"ring_{current}")
+        t = wave["time"]
+        check_reaches(t, T_STOP)
         x = [wave[f"v(x{k})"] for k in range(5)]
         phi = [wave[f"v(phi{k})"] for k in range(5)]
-        dead = measure_dead_time(wave["time"], x, phi, vdd, vth, start=SETTLE)
-        frequencies.append(1 / dead.period)
-        worst.append(dead.worst)
-        means.append(dead.mean)
-        print(f"f_{current}n_khz = {1e-3 / dead.period:.4f}")
-        print(f"dead_time_{current}n_ns = {dead.worst * 1e9:.4f}")
+        mirror = [wave[f"i(vp{k})"] for k in range(5)]
+        delay = cell_delays(t, x, phi, vdd, level, *WINDOW)
+        currents.append(ramp_currents(t, mirror, x, phi, vdd, level, *WINDOW))
+        delays.append(delay.per_cell)
+        frequencies.append(1 / delay.period)
+        print(f"f_{current}n_khz = {1e-3 / delay.period:.4f}")
+        print(f"i_cell_{current}n_na = {1e9 * np.mean(currents[-1]):.3f}")
+    top = wave
 
-    law = fit_law([c * 1e-9 for c in CURRENTS_NA], frequencies)
-    mean = sum(means) / len(means)
-    print(f"dead_time_ns = {max(worst) * 1e9:.4f}")
+    fit = fit_dead_time(currents, delays)
+    law = fit_law([np.mean(row) for row in currents], frequencies)
+    mean = float(np.mean(fit.dead_time))
+    capacitance = law.charge / level
+    print(f"switching_level_v = {level:.4f}")
+    for cell in range(5):
+        print(f"dead_time_cell{cell}_ns = {fit.dead_time[cell] * 1e9:.4f}")
+    print(f"dead_time_ns = {fit.worst * 1e9:.4f}")
+    print(f"switching_offset_mv = {1e3 * np.mean(fit.charge) / capacitance:.3f}")
+    print(f"cell_fit_residual_ps = {max(fit.residual) * 1e12:.2f}")
     print(f"law_dead_time_ns = {law.dead_time * 1e9:.4f}")
     print(f"law_ratio = {law.dead_time / mean:.4f}")
     print(f"law_residual_ppm = {law.residual * 1e6:.2f}")
+    print(f"q_fc = {law.charge * 1e15:.3f}")
+    print(f"q_over_cmim_vsw = {law.charge / (MIM_UNITS * unit * level):.4f}")
+
+    # ring current at full scale, whole periods; the outputs' share comes from the mirror supply
+    outputs = period_mean(top, vdd, sum(top[f"i(vp{k})"] for k in range(5)))
+    print(f"mirror_outputs_ua = {outputs * 1e6:.4f}")
+    print(f"ring_supply_ua = {-period_mean(top, vdd, top['i(vring)']) * 1e6:.4f}")
+    print(f"ring_total_ua = {(outputs - period_mean(top, vdd, top['i(vring)'])) * 1e6:.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"ring_post: {error}")

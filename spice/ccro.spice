@@ -4,30 +4,42 @@
 * the discharge switch gated by the previous phase is the only switch on x.
 .subckt ccro_cell vdda vssa x prev phi preset_p preset_n
 
-* load, 4 x 31 fF MIM units (top plate on x)
+* load, 3 x 31 fF MIM units (top plate on x)
+* Three units rather than four: Q falls to about 92 fC, so the mirror outputs are
+* drawn 0.86 as wide and the ring draws about 0.55 uA less at the same span.
 xc1 x vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xc2 x vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 xc3 x vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
-xc4 x vssa sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 
 * discharge switch
-* 4/0.5: empties 125 fF below V_TH in 0.3 ns against the feedback device; the long channel keeps its leakage off x at ff and 85 C, where it bends the law
+* 4/0.5: empties C_L below V_TH in 0.3 ns against the feedback device; the long channel keeps its leakage off x at ff and 85 C, where it bends the law
 xdis x prev vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * threshold inverter
-* 0.6/0.15 each: trip point near mid-supply; short for current at the trip, narrow because
-* its crossover current flows through every ramp's last 0.3 V and sets most of the ring power
+* 0.6/0.15 each: trip point near mid-supply. Its crossover flows through the last few hundred mV
+* of every ramp and is about a third of the ring current at tt, so it is kept this narrow.
 xtn y x vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xtp y x vdda vdda sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-* positive feedback
-* 1/0.5: snaps x to vdda once y falls; the long channel keeps its off-state leakage into x small at ff and 85 C
-xfb x y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* taper, first stage
+* P 1/0.15 over N 0.42/0.15: high trip, so it answers the first part of y's fall. At 1 um the
+* PMOS carries about 3 times the current per um of a 0.42 um one in weak inversion, for less load on y.
+xan a y vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xap a y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* squaring inverter
-* 0.42/0.84: minimum load on y, still rail to rail into the next discharge gate and a sampler input
-xsn phi y vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsp phi y vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* taper, second stage, gates the feedback
+* N 0.6/0.15: a 0.42 um NMOS carries 3 to 6 times less per um near threshold at ss and -40 C
+xbn b a vssa vssa sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xbp b a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* taper, output stage
+* 1/0.15 and 2/0.15: drives the next discharge gate, a sampler input and the phase wire
+xcn phi b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcp phi b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* positive feedback
+* 1/0.5: snaps x to vdda once b falls; the long channel keeps its off-state leakage into x small at ff and 85 C
+xfb x b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * preset, both kinds in every cell so that the five loads stay alike
 * 0.42/0.5: only holds the state while en is low; long for low leakage
@@ -36,6 +48,8 @@ xpn x preset_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 
 
 * wire load
 cwy y vssa 0.3f
+cwa a vssa 0.2f
+cwb b vssa 0.3f
 cwx x vssa 1f
 .ends ccro_cell
 

@@ -37,15 +37,16 @@ xoff line on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1
 
 * One output: a fixed part and three segments added by the MSB decode.
 * The segments add 0.161, 0.186 and 0.216 of the fixed part's current, so each
-* MSB step continues the LSB steps. Every device is 8 um wide or more, because
+* MSB step continues the LSB steps. Every device is 7 um wide or more, because
 * in weak inversion a narrow PMOS carries up to 8 times its share per um.
-* 61.2/1 centres the trim codes of the four corners in the range; the segments are drawn 8 to 17%
-* narrower than their share for the same reason.
+* The segments are drawn 8 to 17% narrower than their share for the same reason.
+* All four widths follow C_L (three MIM units), 0.86 of 61.2, 8.2, 10.3 and 12.2 um,
+* which keeps the law and puts the tt code near 12.
 .subckt trim_output vdda out line0 line1 line2 line3
-xo0 out line0 vdda vdda sky130_fd_pr__pfet_01v8 w=61.2 l=1 ad=17.748 as=17.748 pd=122.98 ps=122.98
-xo1 out line1 vdda vdda sky130_fd_pr__pfet_01v8 w=8.2 l=1 ad=2.378 as=2.378 pd=16.98 ps=16.98
-xo2 out line2 vdda vdda sky130_fd_pr__pfet_01v8 w=10.3 l=1 ad=2.987 as=2.987 pd=21.18 ps=21.18
-xo3 out line3 vdda vdda sky130_fd_pr__pfet_01v8 w=12.2 l=1 ad=3.538 as=3.538 pd=24.98 ps=24.98
+xo0 out line0 vdda vdda sky130_fd_pr__pfet_01v8 w=52.6 l=1 ad=15.254 as=15.254 pd=105.78 ps=105.78
+xo1 out line1 vdda vdda sky130_fd_pr__pfet_01v8 w=7.05 l=1 ad=2.045 as=2.045 pd=14.68 ps=14.68
+xo2 out line2 vdda vdda sky130_fd_pr__pfet_01v8 w=8.86 l=1 ad=2.569 as=2.569 pd=18.3 ps=18.3
+xo3 out line3 vdda vdda sky130_fd_pr__pfet_01v8 w=10.49 l=1 ad=3.042 as=3.042 pd=21.56 ps=21.56
 .ends trim_output
 
 .subckt trim_mirror vdda vssa in en trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 out4
