@@ -4,7 +4,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/gorcdc.toml
 
-.PHONY: all convert python-packages rtl test test-python test-rtl signoff cases clean
+.PHONY: all convert python-packages rtl test test-python test-rtl signoff cases ring-parts crossings mismatch clean
 
 # main job: the whole channel converts a 0 to 200 nA step at typical
 all: convert
@@ -44,6 +44,33 @@ test-rtl: rtl
 signoff: python-packages
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
+
+# outside CI: the ring's supply current at tt and full scale, split by part, on the
+# schematic (device currents, which an extracted netlist does not name alike)
+ring-parts:
+	mkdir -p $(BUILD)/ring-parts
+	cd $(BUILD)/ring-parts && ngspice -b $(CURDIR)/benches/ring_parts.sp | grep "_ua = "
+
+# outside CI: each block's shortest bench at the crossings of sweeps/crossings.toml,
+# one bench a job (make -j6 crossings); logs in build/crossings, results in doc/crossings.rst
+CROSSINGS := ss_cold_1v62_plow ff_hot_1v62_plow ff_hot_1v62_phigh ss_cold_1v98_phigh ff_cold_1v98_phigh ss_hot_1v98_plow
+CROSSING_BENCHES := loop frontend trim ring startup channel
+
+crossings: $(CROSSING_BENCHES:%=$(BUILD)/crossings/%.done)
+
+$(BUILD)/crossings/%.done: python-packages rtl
+	mkdir -p $(BUILD)/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml $* --corner $$corner --samples 0 \
+	    > $(BUILD)/crossings/$*.$$corner.log 2>&1; echo "$* $$corner exit $$?"; done | tee $@
+
+# outside CI: 30 fixed-seed mismatch samples of the trim and ring benches at ss_cold;
+# logs in build/mismatch, results in doc/mismatch.rst
+mismatch: python-packages
+	mkdir -p $(BUILD)/mismatch
+	for bench in trim ring; do \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --samples 30 > $(BUILD)/mismatch/$$bench.log 2>&1; \
+	  echo "$$bench exit $$?"; done
 
 # regenerates the synthetic measurement cases in tests/cases
 cases:

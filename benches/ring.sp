@@ -56,7 +56,7 @@ ac lin 1 1meg 1meg
 let unit_ff = -1e15 * imag(i(vunit)) / (2 * pi * 1meg)
 echo "mim_unit_ff = $&unit_ff"
 
-dc vsweep 0 {vdd} 0.5m
+dc vsweep 0 2 0.5m
 wrdata ring_sweep v(xspare.x4.b)
 
 foreach inano 200 250 300 350 400

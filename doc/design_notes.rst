@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
+Each entry is a failure met while building the channel, with its cause and
 the fix that is now in the design. Figures come from schematic simulations
 (``signoff sim`` or plain ngspice runs of the same netlists) as named.
 
@@ -106,9 +106,80 @@ law fit, which is good to about 1.5 ns):
      - 4.4 uA
      - power met (9.0 uW); dead time pending
 
-The row stays in signoff/pending with its figure. A faster threshold stage
-for the slow corners, one that does not need y to swing below vdda - |Vtp|
-before it regenerates, is the next step.
+The first cut kept the 0.6/0.15 core and missed the row at both slow
+corners.
+
+A second round worked on the cell behind the threshold inverter. These were
+plain ngspice ring runs of the schematic at trim code 17 with four MIM units,
+fed by the trim mirror and loaded by the sampler, with each cell's delay taken
+from x crossing the switching level to the next phase falling and fitted at
+200 and 400 nA (good to a few hundred ps). The ring current is the supply of
+the ring and its mirror outputs at tt and 400 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - t_d at tt
+     - t_d at ss_cold
+     - Ring current at tt
+     - Outcome
+   * - 1.0/0.15 core, taper a (P 1.26, N 0.42), b (0.84/0.42), phi (2/1),
+       feedback gated by b
+     - 1.1 to 1.8 ns
+     - 3.95 ns
+     - 5.4 uA
+     - power missed; y falls 1.15 ns and a rises 2.16 ns after x passes the
+       switching level at ss_cold
+   * - same, 1.5/0.15 core
+     - not run
+     - 3.55 ns
+     - not run
+     - slow corner still missed
+   * - same, stage a with a 0.42/0.5 NMOS and a 2 um PMOS
+     - not run
+     - 4.6 ns
+     - not run
+     - more load on y, slower
+   * - same, feedback PMOS 3 um wide
+     - not run
+     - 4.1 ns
+     - not run
+     - no gain, the feedback waits for b either way
+   * - NMOS Schmitt core (stack 1.0, N3 0.42/2)
+     - 3.0 ns
+     - 1.1 ns
+     - 2.6 uA in the core alone
+     - tt too slow and too hungry
+   * - NMOS Schmitt core (stack 0.6, N3 0.42/1 to 0.42/4, weak N1)
+     - 2.4 to 5.7 ns
+     - below 0 to 2.5 ns
+     - 1.4 to 3.9 uA in the core
+     - a weaker stack makes tt slower, a stronger one costs power
+   * - Schmitt core with a parallel plain NMOS
+     - 2.25 ns
+     - 9.25 ns
+     - 1.6 uA in the core
+     - the plain path trips first at ss_cold
+   * - 0.42/0.3 core PMOS with a reset PMOS on y
+     - 2.2 ns
+     - 11.2 ns
+     - 0.44 uA in the core
+     - dropped
+   * - 0.6/0.15 core, taper a (P 1.0, N 0.42), b (0.84/0.6), phi (2/1),
+       three MIM units, mirror outputs 0.86 wide (in the design)
+     - 1.2 ns
+     - 4.7 ns
+     - 3.90 uA at code 12
+     - power and the fast corners met; ss_cold missed
+
+At ss_cold Vtn + |Vtp| is above the supply, so no inverter stage can have a
+high trip there: the PMOS of stage a conducts only once y is below about
+0.5 V, and the core carries tens of nA at its trip while y swings about 1 V.
+A Schmitt core regenerates inside its NMOS stack and closes ss_cold, but at
+tt its trip sits where the core PMOS is nearly off, so y creeps for about
+10 ns and the standing current through N3 and N1 breaks the power row. The
+row stays in signoff/pending with its figure.
 
 Latch flips from trapezoidal integration
 ----------------------------------------
@@ -120,3 +191,33 @@ deck run with more nodes saved flipped at other times, and with Gear
 integration it did not flip at all over 258 us. It is a numerical artefact of
 the trapezoidal rule, so every simulation now runs with ``method=gear`` (the
 ``[spice]`` options of ``signoff/gorcdc.toml``).
+
+Trim windows inside the ring's start-up
+---------------------------------------
+
+The trim counted its 0 nA window from 4 us after en, while the ring and the
+conveyor were still settling. A window now fails its bench when the mean
+period of its second half differs from its first half by more than 0.2%. At
+0 nA and code 17 (``signoff sim`` trim at tt, schematic) the period crept by
+0.2 to 0.3% until about 25 us after en, because the conveyor recovers slowly
+from the charge that the mirror's gate lines take when en switches them on.
+Each code now runs two transients from the operating point, and the 0 nA
+window starts 24 us after en.
+
+The decimator's data and valid never reached the bench
+------------------------------------------------------
+
+The channel bench gave the decimator's status and word outputs as two port
+lists of the ``d_cosim`` instance. ngspice reads a third list as inouts, so
+data and valid were never driven (the log said "mismatched XSPICE/co-simulator
+output counts: 17/35"). All outputs now go in one list and are dumped to a
+VCD file, which also drops 35 bridges back to analog from every run.
+
+A looser tolerance for the channel runs
+---------------------------------------
+
+With ``reltol=1e-3`` instead of 1e-4 a 60 us channel run at tt took 44 s
+instead of 71 s and moved the mean period by 0.05%, but the period of single
+cycles then scattered by about 10 ns in 3.4 us at code 0, which fails the
+0.2% drift check. Every run keeps 1e-4.
+

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed against the specification before any circuit was
 designed. Each row is a failing case that was worked through the plan, with
 the fix that went into the design and the test or run that now covers it.
-A second review of the plan added rows 8 to 10.
+A second review of the plan added rows 8 to 10, and the review of the revised
+ring cell after the first cut added rows 11 to 13.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +107,37 @@ A second review of the plan added rows 8 to 10.
        estimate.
      - Not built yet: the model comes later, and the row stands in
        signoff/pending (ring-noise).
+   * - 11
+     - Q is not C_L V_TH alone. About a third of it is fixed charge on x
+       (mirror output drains, switch drain, gates, wire), so halving the MIM
+       units cuts Q by about a third only, and a mirror scaled as if Q halved
+       would leave the span near 187 kHz and the trim unable to converge.
+     - serious
+     - The mirror outputs are scaled with the measured Q, not with C_MIM:
+       three MIM units and outputs 0.86 as wide. The ring bench fits Q from
+       the period law against the measured cell current.
+     - ring bench: q_fc and q_over_cmim_vsw (C_MIM measured by an AC run of
+       one unit at the corner). Row trim_code_centred holds the code found at
+       tt within 8 to 23.
+   * - 12
+     - A wider threshold core pays for its speed in crossover current, so
+       the ring's share of the 10 uW budget no longer holds unless the
+       current that scales with Q is cut as well.
+     - serious
+     - The ring current is printed by part and held near 4.0 uA at tt full
+       scale. The threshold core stays at 0.6/0.15, and the taper stages and
+       C_L were sized against that budget.
+     - ring bench: mirror_outputs_ua, ring_supply_ua and ring_total_ua;
+       ``make ring-parts`` for the split of the ring supply into threshold
+       stage, feedback and taper; power bench at tt (analog_uw).
+   * - 13
+     - A dead-time window that starts at the threshold inverter's DC trip
+       point counts part of the switching offset, which scales as 1/I, as
+       dead time, and a high-trip taper stage passes that point before the
+       cell switches, so the cell figure and the period law disagree.
+     - moderate
+     - The switching level is read from a whole spare cell in a DC sweep (x
+       at which the stage that gates the feedback flips), and each cell's
+       delay is fitted against its own measured current as t_d + S/I.
+     - ring bench: switching_level_v, switching_offset_mv, the per-cell
+       dead times and law_ratio (row law_agreement, 0.9 to 1.1).
