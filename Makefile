@@ -4,12 +4,14 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/gorcdc.toml
 
+include layout/Makefile.inc
+
 .PHONY: all convert python-packages rtl test test-python test-rtl signoff cases ring-parts crossings mismatch clean
 
 # main job: the whole channel converts a 0 to 200 nA step at typical
 all: convert
 
-convert: python-packages rtl
+convert: python-packages rtl layout
 	signoff sim $(CONFIG) channel --corner tt
 
 rtl: $(BUILD)/decimator_tb.vvp $(BUILD)/decimator_reset_tb.vvp $(BUILD)/decimator_cosim.vvp
@@ -41,7 +43,7 @@ test-rtl: rtl
 	vvp -n $(BUILD)/decimator_reset_tb.vvp
 
 # every configuration in signoff/ (the locked limits files are included by them)
-signoff: python-packages
+signoff: python-packages layout
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; signoff run $$config; done
 
@@ -58,7 +60,7 @@ CROSSING_BENCHES := loop frontend trim ring startup channel
 
 crossings: $(CROSSING_BENCHES:%=$(BUILD)/crossings/%.done)
 
-$(BUILD)/crossings/%.done: python-packages rtl
+$(BUILD)/crossings/%.done: python-packages rtl layout
 	mkdir -p $(BUILD)/crossings
 	for corner in $(CROSSINGS); do \
 	  signoff sim sweeps/crossings.toml $* --corner $$corner --samples 0 \
@@ -66,7 +68,7 @@ $(BUILD)/crossings/%.done: python-packages rtl
 
 # outside CI: 30 fixed-seed mismatch samples of the trim and ring benches at ss_cold;
 # logs in build/mismatch, results in doc/mismatch.rst
-mismatch: python-packages
+mismatch: python-packages layout
 	mkdir -p $(BUILD)/mismatch
 	for bench in trim ring; do \
 	  signoff sim $(CONFIG) $$bench --corner ss_cold --samples 30 > $(BUILD)/mismatch/$$bench.log 2>&1; \

@@ -124,6 +124,11 @@ ren en_src en 1k
 """
 
 
+# A 5 ns step limit put the period at 0 nA 0.7% high and scattered it by 0.3% from cycle
+# to cycle (code 0, tt); 2 ns agrees with 1 ns within 0.1%.
+MAX_STEP = 2e-9
+
+
 def channel_transient(name, code, sensor, t_en, t_stop, extra="", saves="", control=""):
     """The whole analog channel, its input current given as PWL points; the run must reach t_stop."""
     c = corner()
@@ -140,7 +145,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 2n {t_stop:g} 0 5n
+tran 2n {t_stop:g} 0 {MAX_STEP:g}
 wrdata {name} {phis} {saves}
 {control}
 .endc

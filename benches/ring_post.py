@@ -46,8 +46,12 @@ def main():
     if cell.count("sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8") != MIM_UNITS:
         raise MeasurementError(f"spice/ccro.spice no longer has {MIM_UNITS} MIM units of 3.8 um a cell")
 
-    sweep = read_wrdata(run / "ring_sweep", ["v(xspare.x4.b)"], scale="v-sweep")
-    level = switching_level(sweep["v-sweep"], sweep["v(xspare.x4.b)"], vdd)
+    # an extracted ring is flat, so the spare cell's b comes back as x4_b
+    sweep = read_wrdata(run / "ring_sweep", scale="v-sweep")
+    probe = [name for name in ("v(xspare.x4.b)", "v(xspare.x4_b)") if name in sweep]
+    if len(probe) != 1:
+        raise MeasurementError(f"the sweep holds {len(probe)} of the spare cell's b, expected one")
+    level = switching_level(sweep["v-sweep"], sweep[probe[0]], vdd)
 
     currents, delays, frequencies = [], [], []
     for current in CURRENTS_NA:

@@ -104,10 +104,27 @@ def switching_level(x, out, vdd):
     return float(falling[0])
 
 
+def _armed_crossings(t, x, level):
+    """Rising crossings of level, each counted only once x has been below level / 2 since the last.
+
+    Right after the cell switches, the swing of y couples back into x through the
+    threshold stage's gate capacitance, and a few millivolts of dip can carry x back
+    under the level for a moment; that is the same switching event, not a new ramp.
+    """
+    ups = crossings(t, x, level, "rising")
+    returns = crossings(t, x, level / 2, "falling")
+    kept = []
+    for up in ups:
+        if not kept or np.any((returns > kept[-1]) & (returns < up)):
+            kept.append(up)
+    return np.array(kept)
+
+
 def cell_delays(t, x, phi, vdd, level, begin, end, min_cycles=3):
     """Mean delay of each cell, from x[k] rising through level to phi[k+1] falling, in a window.
 
-    Every rising crossing of x[k] through level inside [begin, end] is paired
+    Every rising crossing of x[k] through level inside [begin, end] (after a dip
+    below level / 2, so that a short dip at the switching does not count twice) is paired
     with the next falling edge (vdd/2) of phi[(k+1) % 5]; that edge must come
     before x[k] crosses again, and it may lie after end but not after the
     data. The window is checked on every phi's rising edges by window_edges
@@ -126,7 +143,7 @@ def cell_delays(t, x, phi, vdd, level, begin, end, min_cycles=3):
     per_cell, cycles = [], []
     for cell in range(CELLS):
         after = (cell + 1) % CELLS
-        ups = crossings(t, x[cell], level, "rising")
+        ups = _armed_crossings(t, x[cell], level)
         falls = edges(t, phi[after], vdd, "falling")
         delays = []
         for index in np.nonzero((ups >= begin) & (ups <= end))[0]:

@@ -46,11 +46,6 @@ xfb x b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2
 xpp x preset_p vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpn x preset_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire load
-cwy y vssa 0.3f
-cwa a vssa 0.2f
-cwb b vssa 0.3f
-cwx x vssa 1f
 .ends ccro_cell
 
 .subckt ccro vdda vssa en x0 x1 x2 x3 x4 phi0 phi1 phi2 phi3 phi4
@@ -66,10 +61,4 @@ x2 vdda vssa x2 phi1 phi2 en vssa ccro_cell
 x3 vdda vssa x3 phi2 phi3 vdda en_b ccro_cell
 x4 vdda vssa x4 phi3 phi4 vdda en_b ccro_cell
 
-* wire load on the phase ring
-cw0 phi0 vssa 2f
-cw1 phi1 vssa 2f
-cw2 phi2 vssa 2f
-cw3 phi3 vssa 2f
-cw4 phi4 vssa 2f
 .ends ccro

@@ -90,7 +90,6 @@ xout3 vdda out3 oline0 oline1 oline2 oline3 trim_output
 xout4 vdda out4 oline0 oline1 oline2 oline3 trim_output
 
 * wire load on the gate lines, which run past all five outputs
-cwin in vssa 10f
 cwo0 oline0 vssa 10f
 cwo1 oline1 vssa 10f
 cwo2 oline2 vssa 10f

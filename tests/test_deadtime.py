@@ -134,14 +134,27 @@ def test_level_is_where_the_delay_starts():
     assert_ns(lower.per_cell, [2.0 + 125.0] * 5)
 
 
-def test_second_crossing_before_the_edge_is_rejected():
+def dipped(depth):
+    """ring_equal with x[2] pulled down to depth right after each crossing in the window."""
     t, x, phi, _ = load("ring_equal.txt")
     wave = x[2].copy()
-    # pull x[2] back below the level right after one crossing inside the window
-    crossing = crossings(t, wave, VTH, "rising", start=5e-6)[0]
-    after = np.searchsorted(t, crossing + 1e-15)
-    wave[after] = VTH / 2
-    x = x[:2] + [wave] + x[3:]
+    for crossing in crossings(t, wave, VTH, "rising", start=AFTER_STARTUP):
+        after = np.searchsorted(t, crossing + 1e-15)
+        wave[after] = depth
+    return t, x[:2] + [wave] + x[3:], phi
+
+
+def test_short_dip_at_the_switching_counts_once():
+    t, x, phi = dipped(VTH - 0.005)
+    plain = load("ring_equal.txt")[1][2]
+    assert (crossings(t, x[2], VTH, "rising", start=AFTER_STARTUP).size
+            == 2 * crossings(t, plain, VTH, "rising", start=AFTER_STARTUP).size)
+    assert_ns(cell_delays(t, x, phi, VDD, VTH, AFTER_STARTUP, t[-1]).per_cell, [2.0] * 5)
+
+
+def test_second_crossing_before_the_edge_is_rejected():
+    # a fall below half the level is a new ramp, which must end in its own edge
+    t, x, phi = dipped(0.3 * VTH)
     with pytest.raises(DeadTimeError, match=r"cell 2: .*phi\[3\] does not fall before x\[2\] crosses"):
         cell_delays(t, x, phi, VDD, VTH, AFTER_STARTUP, t[-1])
 

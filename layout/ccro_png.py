@@ -1,0 +1,14 @@
+"""Generates doc/ccro_layout.png from build/layout/ccro.gds; run with klayout -zz -r layout/ccro_png.py."""
+
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout("build/layout/ccro.gds", True)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image("doc/ccro_layout.png", 900, 700)
