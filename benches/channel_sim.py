@@ -129,7 +129,8 @@ ren en_src en 1k
 MAX_STEP = 2e-9
 
 
-def channel_transient(name, code, sensor, t_en, t_stop, extra="", saves="", control=""):
+def channel_transient(name, code, sensor, t_en, t_stop, extra="", saves="", control="",
+                      max_step=MAX_STEP):
     """The whole analog channel, its input current given as PWL points; the run must reach t_stop."""
     c = corner()
     text = common(f"gorcdc channel {name}") + SENSOR.format(
@@ -145,7 +146,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 2n {t_stop:g} 0 {MAX_STEP:g}
+tran 2n {t_stop:g} 0 {max_step:g}
 wrdata {name} {phis} {saves}
 {control}
 .endc

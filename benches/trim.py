@@ -1,8 +1,9 @@
 """Production trim at one corner: counts at code 0, computed code, better neighbour."""
 
-from channel_sim import SPAN_TARGET, alpha_table, measure_code, production_trim, run_bench
+from channel_sim import SPAN_TARGET, alpha_table, production_trim, run_bench
 
-UNTRIMMED_CODE = 16
+# the trim register resets to code 0, which the production trim counts first anyway
+UNTRIMMED_CODE = 0
 CONVERGED_WITHIN = 0.011
 
 
@@ -15,7 +16,7 @@ def main():
 
     trim = production_trim()
     best = trim["chosen"]
-    untrimmed = trim["results"].get(UNTRIMMED_CODE) or measure_code(UNTRIMMED_CODE)
+    untrimmed = trim["code0"]
 
     print(f"span_code0_counted_khz = {trim['span0'] / 1e3:.3f}")
     print(f"code = {best['code']}")
