@@ -15,8 +15,8 @@ from gorcdc.lawfit import fit_law
 from gorcdc.waveform import check_reaches, edges, read_wrdata
 
 CURRENTS_NA = (200, 250, 300, 350, 400)
-T_STOP = 21e-6
-WINDOW = (9e-6, 20.4e-6)
+T_STOP = 24e-6
+WINDOW = (9e-6, 23.4e-6)
 MIM_UNITS = 3
 ROOT = Path(__file__).resolve().parent.parent
 
