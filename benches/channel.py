@@ -101,9 +101,7 @@ def main():
 
     vvp = build_decimator(c["dir"])
     outputs = " ".join(f"{name}_d" for name in STATUS + WORD)
-    # The step run counts whole 100-clock windows, so it takes a 5 ns step limit,
-    # which biases the period by under 1% in both windows alike and saves 40% of the time.
-    wave = step_transient("channel", code, T_EN, T_STEP, T_STOP, max_step=5e-9,
+    wave = step_transient("channel", code, T_EN, T_STEP, T_STOP,
                           extra=decimator_lines(vvp, c["vdd"]),
                           control=f"eprvcd {outputs} > channel.vcd")
     changes = read_vcd(c["dir"] / "channel.vcd")

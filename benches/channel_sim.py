@@ -124,9 +124,9 @@ ren en_src en 1k
 """
 
 
-# A 5 ns step limit put the period at 0 nA 0.7% high and scattered it by 0.3% from cycle
-# to cycle (code 0, tt); 2 ns agrees with 1 ns within 0.1%.
-MAX_STEP = 2e-9
+# With a 5 ns step limit the period at 0 nA read 0.7% high and scattered by 0.3% from
+# cycle to cycle (code 0, tt); at 3 ns and trtol=3 it agrees with 1 ns within 0.05%.
+MAX_STEP = 3e-9
 
 
 def channel_transient(name, code, sensor, t_en, t_stop, extra="", saves="", control="",
@@ -217,11 +217,11 @@ def _level_rate(code, level, window):
 def measure_codes(codes):
     """Timed frequencies at 0 and 200 nA, and the 1,000-clock counts they give, for each code.
 
-    The runs are independent single-thread ngspice runs, so up to four go at once.
+    The runs are independent single-thread ngspice runs, so two go at once.
     """
     jobs = [(code, level, window) for code in codes
             for level, window in ((0, LOW), (FULL_SCALE, HIGH))]
-    with ThreadPoolExecutor(max_workers=min(4, len(jobs))) as pool:
+    with ThreadPoolExecutor(max_workers=min(2, len(jobs))) as pool:
         rates = list(pool.map(lambda job: _level_rate(*job), jobs))
     results = {}
     for index, code in enumerate(codes):

@@ -10,9 +10,9 @@ vring vdda_ring 0 {vdd}
 ven en_src 0 pwl(0 0 200n 0 202n {vdd})
 ren en_src en 1k
 
-* code 12 (near the code the trim finds at tt) through 10 kOhm, as from a register
-rt0 trim0 0 10k
-rt1 trim1 0 10k
+* code 15 (near the code the trim finds at tt) through 10 kOhm, as from a register
+rt0 trim0 vdda 10k
+rt1 trim1 vdda 10k
 rt2 trim2 vdda 10k
 rt3 trim3 vdda 10k
 rt4 trim4 0 10k

@@ -4,16 +4,16 @@ gorcdc ring supply current by part, tt, full scale (schematic, make ring-parts)
 .include ../../spice/trim_mirror.spice
 .include ../../spice/ccro.spice
 .include ../../spice/sampler.spice
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear trtol=3
 .temp 27
 
 vdd vdda 0 1.8
 ven en_src 0 pwl(0 0 200n 0 202n 1.8)
 ren en_src en 1k
 
-* code 12 through 10 kOhm
-rt0 trim0 0 10k
-rt1 trim1 0 10k
+* code 15 through 10 kOhm
+rt0 trim0 vdda 10k
+rt1 trim1 vdda 10k
 rt2 trim2 vdda 10k
 rt3 trim3 vdda 10k
 rt4 trim4 0 10k

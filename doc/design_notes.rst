@@ -181,6 +181,58 @@ tt its trip sits where the core PMOS is nearly off, so y creeps for about
 10 ns and the standing current through N3 and N1 breaks the power row. The
 row stays in signoff/pending with its figure.
 
+The drawn ring is slower than its schematic
+-------------------------------------------
+
+The first drawing of the ring (``signoff run signoff/ccro.toml``, extracted
+ring) gave dead times of 2.06 ns at tt, 3.42 ns at ss_hot and 7.77 ns at
+ss_cold, against 1.60, 2.14 and 4.81 ns on the schematic. The cell's nodes
+y, a and b carried 2.2, 2.2 and 3.3 fF of wiring, each phase about 14 fF
+(mostly to vdda shields beside the phase tracks), and each x about 35 fF
+(tracks between vssa shields), where the schematic had estimated 0.2 to
+3 fF. A schematic run with the drawn loads added reproduced the slowdown,
+and one with the phases at 5 fF and the cell nodes at 1 to 1.5 fF brought
+ss_hot to 2.5 ns. The layout was drawn twice more: the x routes leave each
+unit straight to a bus in a wide gap of the array (15.3 to 15.7 fF, couplings
+under 0.5 fF), the phases are spaced rather than shielded (about 6 fF), and
+the threshold inverter, taper and feedback device sit on either side of the
+well edge with one gate tap a stage (y, a and b at 1.2, 1.2 and 1.7 fF).
+``signoff sim`` of the ring on that drawing gives 2.71 ns at ss_hot and
+5.94 ns at ss_cold.
+
+A trip load on y
+----------------
+
+A third round tried a PMOS load on y (0.42/0.7 with its gate on vssa) that is
+released by a, with a 0.84/0.15 core NMOS and a 0.42/0.3 core PMOS. The load
+is in strong inversion at every corner, so at ss_cold it sets the trip where
+the core NMOS carries real current. On the schematic (plain ngspice ring
+runs, code 12, five currents) it gave 2.68 ns at ss_cold and 2.43 ns at
+ss_hot at 3.98 uA of ring current at tt. With the drawn loads added it gave
+3.88 ns at ss_cold and 2.79 ns at ss_hot, but the five cells differed by up
+to 0.8 ns at tt and ff_hot, the period law's dead time fell to 0.72 of the
+cells' at tt and below zero at ff_hot, and its residual rose to 520 to
+690 ppm. The law bends because the release of the load by a acts at a
+different point of each cycle as the current changes. The cell was not taken,
+since the design is distortion-limited and the plain cell keeps the law
+residual under 150 ppm at ss_cold.
+
+A weakened feedback device does not show in the dead time
+----------------------------------------------------------
+
+The planted fault for the positive-feedback PMOS was meant to fail the
+dead_time row. On the drawn ring (``signoff sim`` of the ring at ss_hot,
+extracted) a feedback device of 0.42/0.5, 0.42/0.7 or 0.42/0.8 instead of
+1/0.5 gave 2.68 ns against 2.71 ns, and 0.42/0.5 gave 1.43 ns at tt and
+1.43 ns against 1.60 ns at ff_hot. The feedback PMOS is gated by b, so it
+conducts only after b has fallen, and by then the path from x to the next
+phase (y, a, b, phi) has switched. It keeps x at the rail for the rest of the
+cycle and stops the threshold inverter's crossover, and neither shows in the
+delay. At 0.42/2 (schematic, tt) the ring stopped toggling, which the ring
+bench reports as a failed run rather than as a figure, and the layout script
+cannot draw a feedback device longer than 0.8 um in its place. The fault is
+listed in signoff/pending.
+
 Latch flips from trapezoidal integration
 ----------------------------------------
 

@@ -40,13 +40,13 @@ xoff line on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1
 * MSB step continues the LSB steps. Every device is 7 um wide or more, because
 * in weak inversion a narrow PMOS carries up to 8 times its share per um.
 * The segments are drawn 8 to 17% narrower than their share for the same reason.
-* All four widths follow C_L (three MIM units), 0.86 of 61.2, 8.2, 10.3 and 12.2 um,
-* which keeps the law and puts the tt code near 12.
+* All four widths follow C_L (three MIM units and the drawn x wiring): 0.92 of 61.2, 8.2,
+* 10.3 and 12.2 um, which keeps the law and centres the codes of the four corners.
 .subckt trim_output vdda out line0 line1 line2 line3
-xo0 out line0 vdda vdda sky130_fd_pr__pfet_01v8 w=52.6 l=1 ad=15.254 as=15.254 pd=105.78 ps=105.78
-xo1 out line1 vdda vdda sky130_fd_pr__pfet_01v8 w=7.05 l=1 ad=2.045 as=2.045 pd=14.68 ps=14.68
-xo2 out line2 vdda vdda sky130_fd_pr__pfet_01v8 w=8.86 l=1 ad=2.569 as=2.569 pd=18.3 ps=18.3
-xo3 out line3 vdda vdda sky130_fd_pr__pfet_01v8 w=10.49 l=1 ad=3.042 as=3.042 pd=21.56 ps=21.56
+xo0 out line0 vdda vdda sky130_fd_pr__pfet_01v8 w=56.3 l=1 ad=16.327 as=16.327 pd=113.18 ps=113.18
+xo1 out line1 vdda vdda sky130_fd_pr__pfet_01v8 w=7.54 l=1 ad=2.187 as=2.187 pd=15.66 ps=15.66
+xo2 out line2 vdda vdda sky130_fd_pr__pfet_01v8 w=9.48 l=1 ad=2.749 as=2.749 pd=19.54 ps=19.54
+xo3 out line3 vdda vdda sky130_fd_pr__pfet_01v8 w=11.22 l=1 ad=3.254 as=3.254 pd=23.02 ps=23.02
 .ends trim_output
 
 .subckt trim_mirror vdda vssa in en trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 out4
