@@ -5,6 +5,7 @@ import subprocess
 
 from channel_sim import (F_CLK, ROOT, SPAN_TARGET, BenchError, corner, production_trim,
                          ring_rate, run_bench, step_transient)
+from gorcdc.vcd import read_vcd
 
 WINDOW = 100
 RATIO = 125
@@ -48,29 +49,6 @@ rrst rst_src rst_n 1k
 aadc [clk rst_n en ph4 ph3 ph2 ph1 ph0] [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
 adec [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] [{outputs}] decimator_vvp
 """
-
-
-def read_vcd(path):
-    """Changes of every signal in an ngspice eprvcd dump, as (time, level) lists."""
-    names, changes, scale, now = {}, {}, 1e-12, 0.0
-    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
-    with open(path, encoding="ascii") as vcd:
-        for line in vcd:
-            fields = line.split()
-            if not fields:
-                continue
-            if fields[0] == "$timescale":
-                number = "".join(fields[1:-1])
-                digits = number.rstrip("munpfs")
-                scale = float(digits or 1) * units[number[len(digits):]]
-            elif fields[0] == "$var":
-                names[fields[3]] = fields[4]
-                changes[fields[4]] = []
-            elif line[0] == "#":
-                now = int(line[1:]) * scale
-            elif line[0] in "01xzXZ" and line[1:].strip() in names:
-                changes[names[line[1:].strip()]].append((now, line[0].lower()))
-    return changes
 
 
 def level(changes, name, t):

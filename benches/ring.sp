@@ -62,7 +62,9 @@ wrdata ring_sweep v(xspare.x4.b)
 foreach inano 200 250 300 350 400
   let ival = $inano * 1e-9
   alter imir dc = $&ival
-  tran 1n 24u 0 2n
+  * as long as five periods at ss_hot after 9 us of settling, which ring_post.py repeats
+  let stop = 9.6e-6 + 14.4e-6 * 200 / $inano
+  tran 1n $&stop 0 2n
   wrdata ring_$inano v(x0) v(x1) v(x2) v(x3) v(x4) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) i(vp0) i(vp1) i(vp2) i(vp3) i(vp4) i(vring)
 end
 .endc

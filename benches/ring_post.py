@@ -15,8 +15,13 @@ from gorcdc.lawfit import fit_law
 from gorcdc.waveform import check_reaches, edges, read_wrdata
 
 CURRENTS_NA = (200, 250, 300, 350, 400)
-T_STOP = 24e-6
-WINDOW = (9e-6, 23.4e-6)
+SETTLE = 9e-6
+
+
+def plan(current_na):
+    """Stop time and window of the run at one current, as the deck sets them."""
+    stop = 9.6e-6 + 14.4e-6 * 200 / current_na
+    return stop, (SETTLE, stop - 0.6e-6)
 MIM_UNITS = 3
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -31,8 +36,9 @@ def printed(log, name):
 def period_mean(wave, vdd, current):
     """Mean of a current over whole periods of phi0 in the window."""
     t = wave["time"]
-    rises = edges(t, wave["v(phi0)"], vdd, "rising", start=WINDOW[0])
-    rises = rises[rises <= WINDOW[1]]
+    begin, end = plan(CURRENTS_NA[-1])[1]
+    rises = edges(t, wave["v(phi0)"], vdd, "rising", start=begin)
+    rises = rises[rises <= end]
     keep = (t >= rises[0]) & (t <= rises[-1])
     return np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
@@ -57,12 +63,13 @@ def main():
     for current in CURRENTS_NA:
         wave = read_wrdata(run / f"ring_{current}")
         t = wave["time"]
-        check_reaches(t, T_STOP)
+        stop, window = plan(current)
+        check_reaches(t, stop)
         x = [wave[f"v(x{k})"] for k in range(5)]
         phi = [wave[f"v(phi{k})"] for k in range(5)]
         mirror = [wave[f"i(vp{k})"] for k in range(5)]
-        delay = cell_delays(t, x, phi, vdd, level, *WINDOW)
-        currents.append(ramp_currents(t, mirror, x, phi, vdd, level, *WINDOW))
+        delay = cell_delays(t, x, phi, vdd, level, *window)
+        currents.append(ramp_currents(t, mirror, x, phi, vdd, level, *window))
         delays.append(delay.per_cell)
         frequencies.append(1 / delay.period)
         print(f"f_{current}n_khz = {1e-3 / delay.period:.4f}")

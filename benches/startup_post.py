@@ -24,7 +24,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         print(f"start_us = {measure(run, 'startup_warm', vdd):.3f}")
-        print(f"cold_start_us = {measure(run, 'startup_cold', vdd):.3f}")
+        # the deck runs the cold start with the 20 pF sensor only
+        if os.environ["SIGNOFF_CSENSOR"] == "20p":
+            print(f"cold_start_us = {measure(run, 'startup_cold', vdd):.3f}")
     except Exception as error:
         sys.exit(f"startup_post: {type(error).__name__}: {error}")
 

@@ -265,11 +265,19 @@ data and valid were never driven (the log said "mismatched XSPICE/co-simulator
 output counts: 17/35"). All outputs now go in one list and are dumped to a
 VCD file, which also drops 35 bridges back to analog from every run.
 
-A looser tolerance for the channel runs
----------------------------------------
+Scattered ring periods in the channel runs
+------------------------------------------
 
-With ``reltol=1e-3`` instead of 1e-4 a 60 us channel run at tt took 44 s
-instead of 71 s and moved the mean period by 0.05%, but the period of single
-cycles then scattered by about 10 ns in 3.4 us at code 0, which fails the
-0.2% drift check. Every run keeps 1e-4.
+The drift check of the trim windows failed at tt (code 0, 0 nA) and at ff_hot
+(code 16, 200 nA). The ring period scattered from cycle to cycle by 0.3% at
+tt with a 5 ns step limit, and by up to 0.5% at ff_hot with 2 ns, and two runs
+of the same deck at ff_hot gave different scatter. Plain ngspice runs of the
+saved decks showed that the scatter comes from the integration, not from the
+circuit: with a 1 ns limit, or with ``trtol=3`` and a 3 ns limit, the periods
+at ff_hot lie within 0.1 ns of a smooth settling curve, and repeated runs
+agree exactly. Every simulation now runs with ``trtol=3`` (the ``[spice]``
+options of both configurations), and the channel runs with a 3 ns limit, which
+costs about what 2 ns did with the default ``trtol``. With ``reltol=1e-3`` a
+channel run was a third faster, but its periods scattered too, so every run
+keeps 1e-4.
 
