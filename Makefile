@@ -54,25 +54,33 @@ ring-parts:
 	cd $(BUILD)/ring-parts && ngspice -b $(CURDIR)/benches/ring_parts.sp | grep "_ua = "
 
 # outside CI: each block's shortest bench at the crossings of sweeps/crossings.toml,
-# one bench a job (make -j6 crossings); logs in build/crossings, results in doc/crossings.rst
+# one bench at one crossing a job, each in its own run folder (make -j4 crossings);
+# logs and reports in build/crossings, results in doc/crossings.rst
 CROSSINGS := ss_cold_1v62_plow ff_hot_1v62_plow ff_hot_1v62_phigh ss_cold_1v98_phigh ff_cold_1v98_phigh ss_hot_1v98_plow
-CROSSING_BENCHES := loop frontend trim ring startup channel
+CROSSING_BENCHES := channel trim ring startup loop frontend
+CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(BUILD)/crossings/$(b).$(c).exit))
 
-crossings: $(CROSSING_BENCHES:%=$(BUILD)/crossings/%.done)
+crossings: $(CROSSING_RUNS)
+	@cat $^
 
-$(BUILD)/crossings/%.done: python-packages rtl layout
+# the exit file holds the bench's exit status; a failed bench is a result, not a build error
+$(BUILD)/crossings/%.exit: | python-packages rtl layout
 	mkdir -p $(BUILD)/crossings
-	for corner in $(CROSSINGS); do \
-	  signoff sim sweeps/crossings.toml $* --corner $$corner --samples 0 \
-	    > $(BUILD)/crossings/$*.$$corner.log 2>&1; echo "$* $$corner exit $$?"; done | tee $@
+	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	  --out $(BUILD)/crossings/$*.run > $(BUILD)/crossings/$*.log 2>&1; \
+	echo "$$bench $$corner exit $$?" > $@
 
 # outside CI: 30 fixed-seed mismatch samples of the trim and ring benches at ss_cold;
-# logs in build/mismatch, results in doc/mismatch.rst
+# logs and reports in build/mismatch, results in doc/mismatch.rst. The trim bench
+# runs two ngspice runs at once, so it takes half the cores in samples.
+MISMATCH_CORES ?= 8
 mismatch: python-packages layout
 	mkdir -p $(BUILD)/mismatch
-	for bench in trim ring; do \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --samples 30 > $(BUILD)/mismatch/$$bench.log 2>&1; \
-	  echo "$$bench exit $$?"; done
+	signoff sim $(CONFIG) trim --corner ss_cold --samples 30 -j $$(( $(MISMATCH_CORES) / 2 )) \
+	  --out $(BUILD)/mismatch/trim.run > $(BUILD)/mismatch/trim.log 2>&1; echo "trim exit $$?"
+	signoff sim $(CONFIG) ring --corner ss_cold --samples 30 -j $(MISMATCH_CORES) \
+	  --out $(BUILD)/mismatch/ring.run > $(BUILD)/mismatch/ring.log 2>&1; echo "ring exit $$?"
 
 # regenerates the synthetic measurement cases in tests/cases
 cases:

@@ -281,3 +281,44 @@ costs about what 2 ns did with the default ``trtol``. With ``reltol=1e-3`` a
 channel run was a third faster, but its periods scattered too, so every run
 keeps 1e-4.
 
+
+The period law reads less dead time than the cells at ff_hot
+------------------------------------------------------------
+
+The law_agreement row misses at ff_hot: the period law gives 0.68 ns against
+1.75 ns for the cells' fit (law_ratio 0.39; 0.93 to 0.97 at the other
+corners). Its cause was traced on the ring bench at ff_hot (``signoff sim
+signoff/gorcdc.toml ring --corner ff_hot``, extracted ring, commit df9063d) and
+on plain ngspice reruns of the deck that run wrote, one with a 0.25 ns step
+limit and one that also saves y, a and b of cell 0.
+
+- The delay of a cell from x through the switching level (0.898 V) to the
+  next phase falling is not constant and not 1/I: it rises with current: 1.07,
+  1.09, 1.34, 1.37 and 1.37 ns at the five currents in cell 0. The fit t_d + dV C/I
+  reads that as dV = -1.3 mV and extrapolates t_d to 1.75 ns, above every
+  measured delay, with a residual of 98 ps. The 0.25 ns step limit moved the
+  delays by 0.05 ns or less, so they are not an integration effect.
+- The ramp takes less charge from the mirror at higher current: 100.10 fC at
+  200 nA and 99.90 fC at 400 nA, from the release to the switching level.
+  Split by x, the charge below 0.89 V is the same at every current to
+  0.05 fC; the whole difference lies in the last 8 mV, 1.09 fC at 200 nA and
+  0.91 fC at 400 nA. That is a ramp time of Q/I - 0.9 ns, which the period law
+  takes as negative dead time, so its t_d falls to 0.68 ns.
+- In those 8 mV the taper switches. b of the cell couples onto x through the
+  gate-drain capacitance of the feedback PMOS and 0.21 fF of drawn wiring, and
+  y through the threshold inverter and 0.18 fF of wiring. On a slow ramp b has
+  fallen further by the time x reaches the level, so the mirror has delivered
+  more of that coupled charge before the level; on a fast ramp b lags, less
+  charge goes in before the level and more of the switching lies after it.
+  With about 0.5 fF between b and x, the 0.18 fC difference is a difference
+  of about 0.4 V in b at the level, which the saved waveforms show: when x
+  reaches the level, b is at 1.23 V at 200 nA and at 1.63 V at 400 nA, and
+  after it y takes 0.30 ns and 0.59 ns to reach vdd/2.
+
+So time moves between the ramp and the cell's delay with the current, and
+neither the per-cell form nor the period law holds it exactly. The period law
+is the one that sets the distortion (its residual at ff_hot is 66 ppm), and
+the per-cell figure that the dead_time row judges is the higher of the two
+there. Why ff_hot shows the shift most is not found. No change to the cell
+has been tried against it yet; the row stays in signoff/pending with this
+analysis.

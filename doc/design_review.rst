@@ -44,8 +44,9 @@ ring cell after the first cut added rows 11 to 13.
        MSBs, decoded to a thermometer, add output segments. Every design step
        is under 2.0% and the design range is 1.78 (1.02^31 = 1.85 is the most
        any 32-code law with 2.0% steps can reach).
-     - trim bench at every corner (law_range, law_max_step_pct, span_khz). The
-       crossings are not run yet and stand in signoff/pending.
+     - trim bench at every corner (law_range, law_max_step_pct, span_khz), and
+       ``make crossings`` at the six crossings (doc/crossings.rst): the trim
+       converged at all six with codes 6 to 23.
    * - 4
      - A 100-clock count is good to one step, so the counted span is good to
        1%, and the stop rule can keep a code whose true span is 2.1% off.
