@@ -34,17 +34,26 @@ vp2 mx2 x2 0
 vp3 mx3 x3 0
 vp4 mx4 x4 0
 
-* spare ring held in its preset state; x4 is swept for the switching level
-vspare_en spare_en 0 0
-vsweep spare_x4 0 0
-xspare vdda 0 spare_en spare_x0 spare_x1 spare_x2 spare_x3 spare_x4 spare_phi0 spare_phi1 spare_phi2 spare_phi3 spare_phi4 ccro
+* each cell's own switching level: in a first run every x is tied through 1 mOhm to a
+* ramp of 0.06 mV/ns, 25 times slower than x ramps at ss_cold, and each cell's b is read
+* as it falls; the mismatch of each cell is in its own level. Ties of 1 Ohm let the
+* discharge switch, turned on as the previous cell flips, pull x down by 0.2 mV, and b
+* chattered over 0.8 mV at tt; 1 mOhm holds x within 0.2 uV. For the ring runs the ties
+* are 1 POhm, 2 fA at most.
+vlevel level 0 pwl(0 0.3 1u 0.3 21u 1.5)
+rlev0 x0 level 1e15
+rlev1 x1 level 1e15
+rlev2 x2 level 1e15
+rlev3 x3 level 1e15
+rlev4 x4 level 1e15
 
 * one MIM unit, for C_MIM at this corner
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 
 .save v(x0) v(x1) v(x2) v(x3) v(x4) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4)
-+ i(vp0) i(vp1) i(vp2) i(vp3) i(vp4) i(vring) v(xspare.x4.b) i(vunit)
++ i(vp0) i(vp1) i(vp2) i(vp3) i(vp4) i(vring) i(vunit) v(level)
++ v(xring.x0.b) v(xring.x1.b) v(xring.x2.b) v(xring.x3.b) v(xring.x4.b)
 
 .control
 set num_threads=1
@@ -56,8 +65,18 @@ ac lin 1 1meg 1meg
 let unit_ff = -1e15 * imag(i(vunit)) / (2 * pi * 1meg)
 echo "mim_unit_ff = $&unit_ff"
 
-dc vsweep 0 2 0.5m
-wrdata ring_sweep v(xspare.x4.b)
+alter rlev0 = 1m
+alter rlev1 = 1m
+alter rlev2 = 1m
+alter rlev3 = 1m
+alter rlev4 = 1m
+tran 5n 21u 0 5n
+wrdata ring_levels v(level) v(xring.x0.b) v(xring.x1.b) v(xring.x2.b) v(xring.x3.b) v(xring.x4.b)
+alter rlev0 = 1e15
+alter rlev1 = 1e15
+alter rlev2 = 1e15
+alter rlev3 = 1e15
+alter rlev4 = 1e15
 
 foreach inano 200 250 300 350 400
   let ival = $inano * 1e-9

@@ -16,6 +16,7 @@ from gorcdc.waveform import check_reaches, edges, read_wrdata
 
 CURRENTS_NA = (200, 250, 300, 350, 400)
 SETTLE = 9e-6
+LEVEL_RAMP = (1e-6, 21e-6)     # s, the ramp of the level run, as the deck sets it
 
 
 def plan(current_na):
@@ -52,12 +53,18 @@ def main():
     if cell.count("sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8") != MIM_UNITS:
         raise MeasurementError(f"spice/ccro.spice no longer has {MIM_UNITS} MIM units of 3.8 um a cell")
 
-    # an extracted ring is flat, so the spare cell's b comes back as x4_b
-    sweep = read_wrdata(run / "ring_sweep", scale="v-sweep")
-    probe = [name for name in ("v(xspare.x4.b)", "v(xspare.x4_b)") if name in sweep]
-    if len(probe) != 1:
-        raise MeasurementError(f"the sweep holds {len(probe)} of the spare cell's b, expected one")
-    level = switching_level(sweep["v-sweep"], sweep[probe[0]], vdd)
+    # each cell's switching level, from the first run's ramp of every x (after its 1 us hold);
+    # an extracted ring is flat, so a cell's b comes back as x<k>_b
+    ramp = read_wrdata(run / "ring_levels")
+    check_reaches(ramp["time"], LEVEL_RAMP[1])
+    on_ramp = (ramp["time"] > LEVEL_RAMP[0]) & (ramp["time"] <= LEVEL_RAMP[1])
+    levels = []
+    for k in range(5):
+        probe = [name for name in (f"v(xring.x{k}.b)", f"v(xring.x{k}_b)") if name in ramp]
+        if len(probe) != 1:
+            raise MeasurementError(f"the level run holds {len(probe)} of cell {k}'s b, expected one")
+        levels.append(switching_level(ramp["v(level)"][on_ramp], ramp[probe[0]][on_ramp], vdd))
+    level = float(np.mean(levels))
 
     currents, delays, frequencies = [], [], []
     for current in CURRENTS_NA:
@@ -68,8 +75,8 @@ def main():
         x = [wave[f"v(x{k})"] for k in range(5)]
         phi = [wave[f"v(phi{k})"] for k in range(5)]
         mirror = [wave[f"i(vp{k})"] for k in range(5)]
-        delay = cell_delays(t, x, phi, vdd, level, *window)
-        currents.append(ramp_currents(t, mirror, x, phi, vdd, level, *window))
+        delay = cell_delays(t, x, phi, vdd, levels, *window)
+        currents.append(ramp_currents(t, mirror, x, phi, vdd, levels, *window))
         delays.append(delay.per_cell)
         frequencies.append(1 / delay.period)
         print(f"f_{current}n_khz = {1e-3 / delay.period:.4f}")
@@ -81,6 +88,8 @@ def main():
     mean = float(np.mean(fit.dead_time))
     capacitance = law.charge / level
     print(f"switching_level_v = {level:.4f}")
+    for cell in range(5):
+        print(f"switching_level_cell{cell}_v = {levels[cell]:.4f}")
     for cell in range(5):
         print(f"dead_time_cell{cell}_ns = {fit.dead_time[cell] * 1e9:.4f}")
     print(f"dead_time_ns = {fit.worst * 1e9:.4f}")

@@ -173,13 +173,13 @@ frequencies differ from the trimmed channel's.
      - 79 ppm
      - 0.878 V
      - 3.62 uA
-   * - ff_cold_1v98_phigh
-     - no figure, stopped
-     -
-     -
-     -
-     -
-     -
+   * - ff_cold_1v98_phigh (rerun, see below)
+     - 1.63 ns
+     - 0.59 ns
+     - 0.366, missed
+     - 33 ppm
+     - 0.869 V
+     - 6.57 uA
    * - ss_hot_1v98_plow
      - 1.43 ns
      - 1.35 ns
@@ -188,12 +188,18 @@ frequencies differ from the trimmed channel's.
      - 0.910 V
      - 5.66 uA
 
-At ff_cold_1v98_phigh the ring run gave no figure: the DC sweep of the spare
-cell fell back to gmin and source stepping at each of its points and had not
-ended after 75 minutes (a ring run otherwise takes about 9), so it was
-stopped. The same stall met two ss_cold mismatch samples (doc/mismatch.rst);
-it stands in signoff/pending as ring-bench-dc-sweep, and the ring at that
-crossing is not judged.
+At ff_cold_1v98_phigh the first ring run gave no figure: the DC sweep of the
+spare cell fell back to gmin and source stepping at each of its points and had
+not ended after 75 minutes (a ring run otherwise takes about 9), so it was
+stopped. The same stall met two ss_cold mismatch samples (doc/mismatch.rst).
+The ring bench of the commit that follows e185996 reads each cell's switching
+level from a slow ramp in the ring itself and has no DC sweep
+(doc/design_notes.rst); the figures in the table's row for this crossing come
+from its run, ``signoff sim sweeps/crossings.toml ring --corner
+ff_cold_1v98_phigh --samples 0 -j 1`` (extracted ring), which ended in about
+10 minutes. The dead time is met there, but the law agreement misses at 0.366
+(law 0.59 ns against a mean cell dead time of 1.60 ns), the same disagreement
+as at ff_hot, and it joins that row in signoff/pending.
 
 The dead time misses at ss_cold_1v62_plow (5.90 ns, against 6.19 ns at the
 ss_cold corner with passives high), where Vtn + |Vtp| is above the supply; that

@@ -322,3 +322,32 @@ the per-cell figure that the dead_time row judges is the higher of the two
 there. Why ff_hot shows the shift most is not found. No change to the cell
 has been tried against it yet; the row stays in signoff/pending with this
 analysis.
+
+The spare cell's switching level
+--------------------------------
+
+The ring bench first took one switching level for all five cells from a DC
+sweep of x in a spare ring held in its preset state. Two things went wrong
+with it (doc/crossings.rst, doc/mismatch.rst):
+
+- At ff with 1.98 V and -40 C, and in two ss_cold mismatch samples, the sweep
+  fell back to gmin and source stepping at every one of its 4,000 points and
+  had not ended after 50 to 75 minutes. Why the operating points needed
+  stepping there was not traced; the bench no longer has that sweep.
+- Under mismatch the spare cell's devices carry their own mismatch. A ring
+  cell whose own level lies below the spare cell's has already switched when
+  its x reaches that level, x is then on the feedback's fast rise, and only the
+  last 0.7 to 1 ns of the delay was counted: cells read 0.70 to 0.97 ns in 6 of
+  12 ss_cold samples.
+
+Fix: the spare ring is gone. Before the ring runs, every x of the ring is tied
+to one slow ramp (0.06 mV/ns) and each cell's b is read as it falls, so each
+cell has its own level; the ties are set to 1 POhm with ``alter`` for the
+ring runs. With ties of 1 Ohm, b chattered over 0.8 mV as it switched (it fell
+two or three times at tt): as each cell flips, the next cell's discharge
+switch turns on and pulls its x down by about 0.2 mV through the tie, so the
+cells pushed each other back across their levels. The ties are 1 mOhm.
+At tt (``signoff sim signoff/gorcdc.toml ring --corner tt``, extracted ring)
+every cell reads 0.8330 V and the dead time 1.46 ns; in the ss_cold samples
+the cells read 5.15 to 8.42 ns and law_ratio 0.956 to 0.957 (doc/mismatch.rst),
+and the run at ff_cold_1v98_phigh ended in about 10 minutes.

@@ -137,8 +137,9 @@ ring cell after the first cut added rows 11 to 13.
        dead time, and a high-trip taper stage passes that point before the
        cell switches, so the cell figure and the period law disagree.
      - moderate
-     - The switching level is read from a whole spare cell in a DC sweep (x
-       at which the stage that gates the feedback flips), and each cell's
-       delay is fitted against its own measured current as t_d + S/I.
-     - ring bench: switching_level_v, switching_offset_mv, the per-cell
+     - Each cell's switching level is read in the ring itself, with every x
+       tied to a slow ramp (the x at which the stage that gates the feedback
+       flips), and each cell's delay is fitted against its own measured
+       current as t_d + S/I.
+     - ring bench: switching_level_v and each cell's level, switching_offset_mv, the per-cell
        dead times and law_ratio (row law_agreement, 0.9 to 1.1).

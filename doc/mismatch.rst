@@ -167,8 +167,68 @@ cell's fit residual reaches 786 ps. The delay of each cell starts where its x
 crosses the switching level of the spare cell, whose devices carry their own
 mismatch; a cell whose own trip point lies below that level has already
 switched, and its x is on the fast rise of the feedback when it crosses the
-level, so only the last part of the delay is counted. That reading is from the
-figures above and the measurement's definition; no run yet has measured each
-cell's own switching level to confirm it. The per-cell measurement under
-mismatch and the stalled DC sweep stand in signoff/pending
-(dead-time-mismatch and ring-bench-dc-sweep).
+level, so only the last part of the delay is counted. The rerun below, with
+each cell's own level, confirms it.
+
+Ring bench with each cell's own switching level: nominal and samples 1 to 4
+----------------------------------------------------------------------------
+
+::
+
+    signoff sim signoff/gorcdc.toml ring --corner ss_cold --samples 4 -j 4
+
+on the ring bench of the commit that follows e185996. The bench no longer has
+a spare ring: before the ring runs, every x is tied through 1 mOhm to one slow
+ramp and each cell's b is read as it falls, so each level carries that cell's
+own mismatch (doc/design_notes.rst, "The spare cell's switching level"). The
+five runs took about 10 minutes each, and none stalled. The first four samples
+of a fixed-seed run are the same samples as above.
+
+.. list-table:: per run: switching level of each cell, dead time of each cell, the period law's dead time, law_ratio
+   :header-rows: 1
+
+   * - Run
+     - Levels, cells 0 to 4 (V)
+     - Dead time, cells 0 to 4 (ns)
+     - Law (ns)
+     - law_ratio
+     - Cell fit residual
+   * - nominal
+     - 0.7365 in every cell
+     - 6.18 6.18 6.17 6.17 6.17
+     - 5.90
+     - 0.956
+     - 44 ps
+   * - 1
+     - 0.7103 0.7411 0.7315 0.7363 0.7362
+     - 6.27 5.37 7.09 7.88 6.52
+     - 6.34
+     - 0.957
+     - 67 ps
+   * - 2
+     - 0.7236 0.7380 0.7449 0.7374 0.7482
+     - 8.42 6.24 7.15 6.10 5.15
+     - 6.33
+     - 0.957
+     - 74 ps
+   * - 3
+     - 0.7252 0.7525 0.7417 0.7293 0.7383
+     - 5.32 6.71 6.12 5.49 5.81
+     - 5.64
+     - 0.957
+     - 46 ps
+   * - 4
+     - 0.7094 0.7304 0.7430 0.7533 0.7427
+     - 6.58 8.09 6.59 6.58 6.97
+     - 6.65
+     - 0.956
+     - 67 ps
+
+With each cell's own level, no cell reads below 5.15 ns. law_ratio lies between
+0.956 and 0.957 in every run, where it spread from 0.96 to 10.1 with the spare
+cell's level, and the cell fit residuals are 46 to 74 ps, against up to 786 ps.
+The cells' levels spread by 8 to 10 mV (sigma over the five runs). The worst
+cell reads 6.71 to 8.42 ns, against 6.18 ns nominal, so mismatch adds up to
+2.2 ns to the worst cell at ss_cold. The dead_time row, judged at the nominal
+corner, misses there either way. Samples 5 to 30 were not rerun with this
+bench; the 30-sample ring run stays in signoff/pending (mismatch).

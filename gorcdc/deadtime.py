@@ -55,15 +55,28 @@ def _traces(t, waves, label):
 
 
 def _levels(vdd, level, begin, end):
-    vdd, level = _real(vdd, "vdd"), _real(level, "level")
+    """vdd, the five cells' switching levels and the window, checked.
+
+    level is one number for every cell, or a sequence of five, one a cell: under
+    mismatch each cell switches at its own x.
+    """
+    vdd = _real(vdd, "vdd")
     begin, end = _real(begin, "begin"), _real(end, "end")
     if vdd <= 0:
         raise DeadTimeError(f"vdd must be positive, got {vdd}")
-    if not 0 < level < vdd:
-        raise DeadTimeError(f"switching level must lie between 0 and vdd, got {level}")
+    if isinstance(level, numbers.Real):
+        levels = [level] * CELLS
+    elif isinstance(level, (list, tuple, np.ndarray)) and len(level) == CELLS:
+        levels = list(level)
+    else:
+        raise DeadTimeError(f"level must be a number or {CELLS} numbers, one a cell, got {level!r}")
+    levels = tuple(_real(value, "level") for value in levels)
+    for value in levels:
+        if not 0 < value < vdd:
+            raise DeadTimeError(f"switching level must lie between 0 and vdd, got {value}")
     if not begin < end:
         raise DeadTimeError(f"window {begin:.6g} to {end:.6g} s is empty")
-    return vdd, level, begin, end
+    return vdd, levels, begin, end
 
 
 def _window(t, phi, vdd, begin, end):
@@ -76,11 +89,12 @@ def _window(t, phi, vdd, begin, end):
 
 
 def switching_level(x, out, vdd):
-    """Switching level of a cell from a DC sweep of a spare cell.
+    """Switching level of a cell from its x driven up a slow ramp.
 
-    x is swept upward and out is the cell's output stage that falls as x
-    rises; the level is the x at which out falls through vdd/2, linearly
-    interpolated. Exactly one falling crossing and no rising one are allowed.
+    x is swept upward (a DC sweep, or a transient ramp slow against the cell's
+    delay) and out is the cell's output stage that falls as x rises; the
+    level is the x at which out falls through vdd/2, linearly interpolated.
+    Exactly one falling crossing and no rising one are allowed.
     """
     vdd = _real(vdd, "vdd")
     if vdd <= 0:
@@ -123,6 +137,8 @@ def _armed_crossings(t, x, level):
 def cell_delays(t, x, phi, vdd, level, begin, end, min_cycles=3):
     """Mean delay of each cell, from x[k] rising through level to phi[k+1] falling, in a window.
 
+    level is the switching level of every cell, or one a cell (see _levels).
+
     Every rising crossing of x[k] through level inside [begin, end] (after a dip
     below level / 2, so that a short dip at the switching does not count twice) is paired
     with the next falling edge (vdd/2) of phi[(k+1) % 5]; that edge must come
@@ -134,7 +150,7 @@ def cell_delays(t, x, phi, vdd, level, begin, end, min_cycles=3):
     t = np.asarray(t, dtype=float)
     t, x = _traces(t, x, "x")
     t, phi = _traces(t, phi, "phi")
-    vdd, level, begin, end = _levels(vdd, level, begin, end)
+    vdd, levels, begin, end = _levels(vdd, level, begin, end)
     if isinstance(min_cycles, bool) or not isinstance(min_cycles, numbers.Integral) or min_cycles < 1:
         raise DeadTimeError(f"min_cycles must be a positive integer, got {min_cycles!r}")
     rises = _window(t, phi, vdd, begin, end)
@@ -143,6 +159,7 @@ def cell_delays(t, x, phi, vdd, level, begin, end, min_cycles=3):
     per_cell, cycles = [], []
     for cell in range(CELLS):
         after = (cell + 1) % CELLS
+        level = levels[cell]
         ups = _armed_crossings(t, x[cell], level)
         falls = edges(t, phi[after], vdd, "falling")
         delays = []
@@ -189,7 +206,8 @@ def ramp_currents(t, current, x, phi, vdd, level, begin, end):
     Every ramp that starts at or after begin and ends by end is used, and the
     result is the charge of those ramps over their time (trapezoidal), so the
     current outside the ramps does not count. current[k] is the current into
-    x[k]. The window gets the same checks as in cell_delays, x[k] must be
+    x[k], and level is one for every cell or one a cell, as in cell_delays.
+    The window gets the same checks as in cell_delays, x[k] must be
     below level / 2 at each release, and a ramp must last less than 1.5
     fifths of the ring period, so that phases out of cell order are caught.
     """
@@ -197,13 +215,14 @@ def ramp_currents(t, current, x, phi, vdd, level, begin, end):
     t, current = _traces(t, current, "current")
     t, x = _traces(t, x, "x")
     t, phi = _traces(t, phi, "phi")
-    vdd, level, begin, end = _levels(vdd, level, begin, end)
+    vdd, levels, begin, end = _levels(vdd, level, begin, end)
     rises = _window(t, phi, vdd, begin, end)
     period = float(np.mean(np.concatenate([np.diff(found) for found in rises])))
 
     means = []
     for cell in range(CELLS):
         previous = (cell - 1) % CELLS
+        level = levels[cell]
         releases = edges(t, phi[previous], vdd, "falling")
         ups = crossings(t, x[cell], level, "rising")
         charge = duration = 0.0

@@ -134,6 +134,16 @@ def test_level_is_where_the_delay_starts():
     assert_ns(lower.per_cell, [2.0 + 125.0] * 5)
 
 
+def test_each_cell_starts_at_its_own_level():
+    # under mismatch each cell switches at its own x; a lower level for cell 2 alone
+    # moves only cell 2's delay, by the 125 ns of ramp between the two levels
+    t, x, phi, _ = load("ring_equal.txt")
+    own = cell_delays(t, x, phi, VDD, [VTH, VTH, VTH / 2, VTH, VTH], AFTER_STARTUP, t[-1])
+    assert_ns(own.per_cell, [2.0, 2.0, 127.0, 2.0, 2.0])
+    same = cell_delays(t, x, phi, VDD, np.full(5, VTH), AFTER_STARTUP, t[-1])
+    assert_ns(same.per_cell, [2.0] * 5)
+
+
 def dipped(depth):
     """ring_equal with x[2] pulled down to depth right after each crossing in the window."""
     t, x, phi, _ = load("ring_equal.txt")
@@ -206,6 +216,9 @@ def test_too_few_cycles():
     (1.8, 0.0, AFTER_STARTUP, 10e-6), (1.8, 1.8, AFTER_STARTUP, 10e-6),
     (1.8, np.nan, AFTER_STARTUP, 10e-6), (0.0, 0.8, AFTER_STARTUP, 10e-6),
     ("1V8", 0.8, AFTER_STARTUP, 10e-6), (1.8, 0.8, 5e-6, 5e-6), (1.8, 0.8, 5e-6, 4e-6),
+    (1.8, [0.8] * 4, AFTER_STARTUP, 10e-6), (1.8, [0.8] * 6, AFTER_STARTUP, 10e-6),
+    (1.8, [0.8] * 4 + [1.8], AFTER_STARTUP, 10e-6), (1.8, [0.8] * 4 + ["0.8"], AFTER_STARTUP, 10e-6),
+    (1.8, [0.8] * 4 + [True], AFTER_STARTUP, 10e-6), (1.8, "0.8", AFTER_STARTUP, 10e-6),
 ])
 def test_rejects_bad_levels(vdd, level, begin, end):
     t, x, phi, _ = load("ring_equal.txt")
@@ -231,6 +244,15 @@ def test_ramp_currents_are_the_ramp_means(nano):
     expected = np.array(make_cases.MISMATCH) * LAW[nano]
     # the current is 1.05 I held low and 0 high, so any time outside the ramps shows
     assert np.array(found) == pytest.approx(expected, rel=1e-6)
+
+
+def test_ramp_currents_take_a_level_a_cell():
+    # a higher level for cell 3 alone lengthens only cell 3's ramps, over which the current falls
+    t, x, phi, current = load("ring_law_300.txt")
+    common = ramp_currents(t, current, x, phi, VDD, VTH, 0.0, t[-1])
+    own = ramp_currents(t, current, x, phi, VDD, [VTH, VTH, VTH, 1.1 * VTH, VTH], 0.0, t[-1])
+    assert np.array(own)[[0, 1, 2, 4]] == pytest.approx(np.array(common)[[0, 1, 2, 4]], rel=1e-9)
+    assert own[3] != pytest.approx(common[3], rel=1e-6)
 
 
 def test_ramp_currents_use_whole_ramps_only():

@@ -28,8 +28,9 @@ its trim-mirror output and emptied by one NMOS switch gated by the previous
 phase. A 0.6/0.15 inverter detects the threshold, and a taper of three
 inverters drives the phase; the second taper stage gates the feedback PMOS
 that snaps x to the rail. We measure the dead time on each cell's own edges,
-from x crossing the cell's switching level (the x at which the second taper
-stage flips in a DC sweep of a spare cell) to the next phase falling, at five
+from x crossing the cell's own switching level (the x at which the second taper
+stage flips while every x of the ring is tied to a slow ramp, in a run before
+the ring runs) to the next phase falling, at five
 currents, and fit each cell's delay as t_d + S/I_cell against its measured
 mirror current. The row's figure is the worst cell's t_d.
 
@@ -68,7 +69,7 @@ Other figures of the same runs:
 |---|---|---|
 | Law residual, five currents 200 to 400 nA | 32 ppm at tt, 142 at ss_cold, 50 at ss_hot, 72 at ff_hot | ring |
 | Q fitted by the law, and its ratio to C_MIM V_sw | 100 to 110 fC, 1.29 to 1.41 | ring |
-| Switching level V_sw (spare cell, DC) | 0.736 V at ss_cold to 0.898 V at ff_hot | ring |
+| Switching level V_sw (spare cell, DC sweep, the bench of that commit) | 0.736 V at ss_cold to 0.898 V at ff_hot | ring |
 | Ring current at tt, code 15, 400 nA into the mirror | 4.31 uA, of which 1.68 uA mirror outputs | ring |
 | First valid word after the high window, against 15625 times the counted steps per clock | -0.08 to +0.07% | channel |
 | Counted against timed steps, 100-clock windows | -0.30 to +0.56 steps | channel |
@@ -88,9 +89,14 @@ crossings of supply, temperature and passives (doc/crossings.rst): the trim
 converged and the channel converted at all six (codes 6 to 23), start-up and
 phase margin were met, the dead time missed at ss with 1.62 V and -40 C
 (5.90 ns) and the law agreement at ff and 85 C with 1.62 V (0.78 and 0.80);
-the ring at ff with 1.98 V and -40 C gave no figure. `make mismatch`
+the ring at ff with 1.98 V and -40 C gave no figure, its DC sweep stalled. `make mismatch`
 (doc/mismatch.rst) gave a span of 396.6 to 403.4 kHz over 30 trim samples at
-ss_cold; its ring run stopped after 12 of 30 samples.
+ss_cold; its ring run stopped after 12 of 30 samples, two of them stalled the
+same way. The ring bench now reads each cell's own switching level from a slow
+ramp in the ring, with no DC sweep (doc/design_notes.rst). With it, `signoff sim`
+of the ring (extracted) gave 1.46 ns at tt, 6.18 ns at ss_cold and 5.15 to
+8.42 ns in the cells of the first four ss_cold mismatch samples, and ended at
+ff with 1.98 V and -40 C: 1.63 ns, law agreement 0.37.
 
 The decimator's own Icarus tests (`make test`) pass: 28,294 comparisons and a
 reset test with no unknown output over 1,020 clocks.
@@ -154,7 +160,7 @@ pytest, and `signoff`.
 
 | Bench | Kind | Prints | CPU time at tt |
 |---|---|---|---|
-| ring | deck; ring fed by the trim mirror at code 15 (input swept 200 to 400 nA), loaded by the sampler; a spare ring held in its preset state gives the switching level | dead_time_ns (worst cell), each cell's dead time, switching_level_v, switching_offset_mv, f and I_cell at five currents, law_dead_time_ns, law_ratio, law_residual_ppm, q_fc, q_over_cmim_vsw, mirror_outputs_ua, ring_total_ua | 8.9 min with 24 us runs at every current (now 17 to 24 us) |
+| ring | deck; ring fed by the trim mirror at code 15 (input swept 200 to 400 nA), loaded by the sampler; a first run with every x tied to a slow ramp gives each cell's switching level | dead_time_ns (worst cell), each cell's dead time, switching_level_v and each cell's level, switching_offset_mv, f and I_cell at five currents, law_dead_time_ns, law_ratio, law_residual_ppm, q_fc, q_over_cmim_vsw, mirror_outputs_ua, ring_total_ua | 8.9 min with 24 us runs at every current (now 17 to 24 us) |
 | trim | command; DC law of all 32 codes, then the production trim on the whole channel | span_khz (timed), span_counted_khz, span_untrimmed_khz, code, converged, law_max_step_pct, law_range | 7.0 min (each of the 8 mismatch samples at tt runs it again) |
 | channel | command; production trim, then the whole channel with the decimator RTL (d_cosim, Icarus) through a 0 to 200 nA step | step_error_pct, steps_low, steps_high, count_minus_timed_steps, first_word_error_pct; fails on a raised error flag | 21 min |
 | startup | deck; whole channel, en step at 0 nA with 1 and 20 pF, and a cold start (iref and en together) with 20 pF | start_us, cold_start_us | 6.6 min for both sensors with a cold start at each (now at 20 pF only) |
