@@ -65,18 +65,14 @@ ac lin 1 1meg 1meg
 let unit_ff = -1e15 * imag(i(vunit)) / (2 * pi * 1meg)
 echo "mim_unit_ff = $&unit_ff"
 
-alter rlev0 = 1m
-alter rlev1 = 1m
-alter rlev2 = 1m
-alter rlev3 = 1m
-alter rlev4 = 1m
+foreach k 0 1 2 3 4
+  alter rlev$k = 1m
+end
 tran 5n 21u 0 5n
 wrdata ring_levels v(level) v(xring.x0.b) v(xring.x1.b) v(xring.x2.b) v(xring.x3.b) v(xring.x4.b)
-alter rlev0 = 1e15
-alter rlev1 = 1e15
-alter rlev2 = 1e15
-alter rlev3 = 1e15
-alter rlev4 = 1e15
+foreach k 0 1 2 3 4
+  alter rlev$k = 1e15
+end
 
 foreach inano 200 250 300 350 400
   let ival = $inano * 1e-9

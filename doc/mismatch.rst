@@ -181,8 +181,10 @@ on the ring bench of the commit that follows e185996. The bench no longer has
 a spare ring: before the ring runs, every x is tied through 1 mOhm to one slow
 ramp and each cell's b is read as it falls, so each level carries that cell's
 own mismatch (doc/design_notes.rst, "The spare cell's switching level"). The
-five runs took about 10 minutes each, and none stalled. The first four samples
-of a fixed-seed run are the same samples as above.
+five runs took about 10 minutes each, and none stalled. The samples are taken to be
+samples 1 to 4 above: the seeds are fixed, and sample 3, which read no short
+cell in either run, reads within 0.1 ns of its earlier figures in every cell.
+How signoff draws its seeds was not read.
 
 .. list-table:: per run: switching level of each cell, dead time of each cell, the period law's dead time, law_ratio
    :header-rows: 1
