@@ -63,6 +63,13 @@ and flow are not built yet.
 | Model agreement, SNDR, SFDR, SNDR at typical | see the specification | not built yet (pending) | | model |
 | Decimator bench, reset test, flow slack and violations | see the specification | not built yet (pending) | | |
 
+The ring bench now reads each cell's own switching level (below). The CI run of
+commit 24f4580 (`signoff run signoff/gorcdc.toml`, extracted ring, SIGNOFF OPEN)
+gave with it a worst-cell dead time of 1.46 ns at tt, 2.71 ns at ss_hot,
+1.62 ns at ff_hot and 6.18 ns at ss_cold (missed), and a law agreement of
+0.97, 0.93, 0.45 (missed) and 0.96 at the same corners, with law residuals of
+66, 42, 115 and 170 ppm. The two rows above are from 9852b6b.
+
 Other figures of the same runs:
 
 | Figure | Result | Bench |
@@ -176,8 +183,12 @@ signoff/gorcdc.toml` of commit 9852b6b took 60.6 min of wall time and 305.8 min 
 user CPU summed over its runs (the planted-fault run 5.6 min of it), and `signoff
 run signoff/ccro.toml` 26.6 min of wall time and 45.3 min of CPU, both while other
 runs shared the eight cores; those CPU sums are over the plan's 3 hours and are
-upper bounds for the same reason, and no run on an unshared machine has measured
-them yet.
+upper bounds for the same reason. The whole of `.ci/run` for commit 24f4580, in a
+fresh clone with an empty HOME on this machine with nothing else running, took
+41.8 min of wall time and 235 min of CPU (user 14,003 s and system 98 s, from
+`/usr/bin/time -v`). That is an unshared measurement, and it is over the plan's
+3 hours of CPU, so on a 2-core machine the run would need about 2 hours, at
+the 120-minute limit; the CPU total stands in signoff/pending (ci-cpu).
 
 ## Documents
 
