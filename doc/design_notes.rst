@@ -230,8 +230,18 @@ phase (y, a, b, phi) has switched. It keeps x at the rail for the rest of the
 cycle and stops the threshold inverter's crossover, and neither shows in the
 delay. At 0.42/2 (schematic, tt) the ring stopped toggling, which the ring
 bench reports as a failed run rather than as a figure, and the layout script
-cannot draw a feedback device longer than 0.8 um in its place. The fault is
-listed in signoff/pending.
+cannot draw a feedback device longer than 0.8 um in its place.
+
+Two more slips were tried on the drawn ring, each patched into both the
+schematic and the layout script of a copy. At ss_cold, where the threshold
+inverter's lag makes the feedback most useful, 0.42/0.8 gave 6.16 ns against
+6.18 ns (law_ratio 0.958 against 0.956) and 2.63 uA of ring current against
+2.67 uA. The NMOS of the second taper stage, which drives the feedback gate,
+drawn 0.42 wide instead of 0.6, gave 2.75 ns against 2.71 ns at ss_hot. Neither
+turns a passing corner into a failing one, so none of them is a planted fault.
+A slip that does would have to sit on the path from x through y, a and b to
+phi, rather than in the feedback device. The fault stays listed in
+signoff/pending.
 
 Latch flips from trapezoidal integration
 ----------------------------------------
@@ -348,6 +358,6 @@ two or three times at tt): as each cell flips, the next cell's discharge
 switch turns on and pulls its x down by about 0.2 mV through the tie, so the
 cells pushed each other back across their levels. The ties are 1 mOhm.
 At tt (``signoff sim signoff/gorcdc.toml ring --corner tt``, extracted ring)
-every cell reads 0.8330 V and the dead time 1.46 ns; in the ss_cold samples
-the cells read 5.15 to 8.42 ns and law_ratio 0.956 to 0.957 (doc/mismatch.rst),
+every cell reads 0.8330 V and the dead time 1.46 ns; over 30 ss_cold samples
+the cells read 4.16 to 10.21 ns and law_ratio 0.955 to 0.961 (doc/mismatch.rst),
 and the run at ff_cold_1v98_phigh ended in about 10 minutes.

@@ -3,8 +3,9 @@ Mismatch at ss_cold
 
 30 fixed-seed mismatch samples of the trim and ring benches at ss_cold (ss,
 1.62 V, -40 C, passives high), outside CI. The circuits and benches are those
-of commit df9063d; the runs were made on 2026-12-22. The ring is the
-extracted layout, the conveyor, trim mirror and sampler are schematics.
+of commit df9063d for the trim bench and of commit f7138cd for the ring
+bench, and the runs were made on 2026-12-22. The ring is the extracted
+layout, the conveyor, trim mirror and sampler are schematics.
 
 Trim bench: complete
 --------------------
@@ -68,169 +69,218 @@ law. The production trim compares the computed code with its neighbour on the
 whole channel, so it still lands in the span. Both stand in signoff/pending
 under trim-law-steps.
 
-Ring bench: 12 of 30 samples, stopped
--------------------------------------
+Ring bench: complete
+--------------------
 
 ::
 
-    signoff sim signoff/gorcdc.toml ring --corner ss_cold --samples 30 -j 3
+    signoff sim signoff/gorcdc.toml ring --corner ss_cold --samples 30 -j 6 \
+      --out build/mismatch/ring.run
 
-(the ring step of ``make mismatch``, started by hand on three cores into
-``build/mismatch/ring-early.run`` while the trim step ran). The run was
-stopped after 1 h 25 min, with the nominal run and samples 1 to 5 and 8 to 14
-finished. Samples 6 and 7 had run for more than 50 minutes each in the DC
-sweep of the spare cell, where ngspice fell back to gmin and source stepping
-at each point of the 4,000-point sweep; a ring run otherwise takes about
-9 minutes. Samples 15 to 30 never started. signoff prints its summary only
-when every sample has ended, so the figures below are read from each finished
-sample's ``post.log``.
+(the ring step of ``make mismatch``, on six cores) on the ring bench of commit
+f7138cd, which reads each cell's own switching level in the ring from a slow
+ramp (doc/design_notes.rst, "The spare cell's switching level"). The nominal
+run and all 30 samples finished in 20.6 minutes of wall time on 2026-12-22,
+none stalled, and signoff ended with exit 1 because dead_time misses at
+ss_cold (log ``build/mismatch/ring.log``). The per-cell figures below are read
+from each sample's ``post.log``.
 
-.. list-table:: per finished run: dead time of each cell, the period law's dead time, law_ratio
+.. list-table:: 30 samples and the nominal run
    :header-rows: 1
 
-   * - Run
-     - Cells 0 to 4 (ns)
-     - Law (ns)
-     - law_ratio
-     - Law residual
-   * - nominal
-     - 6.19 6.18 6.17 6.18 6.17
-     - 5.90
-     - 0.955
-     - 146 ppm
-   * - 1
-     - 0.83 5.34 7.22 7.83 6.45
-     - 6.60
-     - 1.192
-     - 224 ppm
-   * - 2
-     - 0.70 0.73 0.85 0.71 0.83
-     - 7.72
-     - 10.12
-     - 247 ppm
-   * - 3
-     - 5.34 6.61 6.08 5.51 5.79
-     - 5.66
-     - 0.964
-     - 142 ppm
-   * - 4
-     - 0.74 1.05 6.48 6.55 6.26
-     - 7.55
-     - 1.789
-     - 261 ppm
-   * - 5
-     - 5.67 5.72 6.32 9.36 6.55
-     - 6.51
-     - 0.968
-     - 182 ppm
-   * - 8
-     - 6.04 7.32 0.81 1.58 6.77
-     - 6.43
-     - 1.426
-     - 323 ppm
-   * - 9
-     - 4.24 0.97 3.30 5.13 0.81
-     - 6.44
-     - 2.227
-     - 330 ppm
-   * - 10
-     - 6.55 6.36 7.47 0.84 6.97
-     - 6.40
-     - 1.136
-     - 209 ppm
-   * - 11
-     - 7.13 7.07 7.08 7.34 4.55
-     - 6.37
-     - 0.961
-     - 203 ppm
-   * - 12
-     - 6.31 6.26 4.27 1.80 8.53
-     - 6.12
-     - 1.126
-     - 362 ppm
-   * - 13
-     - 6.81 8.21 7.08 8.03 7.38
-     - 7.30
-     - 0.972
-     - 231 ppm
-   * - 14
-     - 6.79 5.68 5.92 6.84 10.00
-     - 6.84
-     - 0.970
-     - 191 ppm
+   * - Figure
+     - Nominal
+     - 30 samples: lowest to highest
+     - Mean
+     - Sigma
+   * - Dead time, worst cell (dead_time row, at most 3 ns)
+     - 6.18 ns
+     - 6.11 to 10.21 ns, all missed
+     - 7.96 ns
+     - 1.02 ns
+   * - Dead time, every cell (150 cells)
+     - 6.17 to 6.18 ns
+     - 4.16 to 10.21 ns
+     - 6.44 ns
+     - 1.15 ns
+   * - Switching level, every cell
+     - 0.7365 V
+     - 0.681 to 0.810 V
+     - 0.737 V
+     - 20.8 mV
+   * - Dead time of the period law
+     - 5.90 ns
+     - 5.20 to 7.29 ns
+     - 6.16 ns
+     - 0.51 ns
+   * - law_ratio (law_agreement row, 0.9 to 1.1)
+     - 0.956
+     - 0.955 to 0.961, all met
+     - 0.958
+     - 0.001
+   * - Cell fit residual, worst cell
+     - 44 ps
+     - 46 to 104 ps
+     - 67 ps
+     - 15 ps
+   * - Law residual
+     - 170 ppm
+     - 148 to 242 ppm
+     - 186 ppm
+     - 22 ppm
+   * - Switching offset
+     - 3.23 mV
+     - 2.97 to 4.10 mV
+     - 3.43 mV
+     - 0.32 mV
 
-The period law's dead time spreads from 5.66 to 7.72 ns over the 12 samples
-(5.90 ns nominal), every one above the 3 ns limit, as the nominal ss_cold
-corner is. The per-cell figures do not hold under mismatch: cells read 0.70 to
-0.97 ns in 6 of the 12 samples, far below every law figure, and the worst
-cell's fit residual reaches 786 ps. The delay of each cell starts where its x
-crosses the switching level of the spare cell, whose devices carry their own
-mismatch; a cell whose own trip point lies below that level has already
-switched, and its x is on the fast rise of the feedback when it crosses the
-level, so only the last part of the delay is counted. The rerun below, with
-each cell's own level, confirms it.
-
-Ring bench with each cell's own switching level: nominal and samples 1 to 4
-----------------------------------------------------------------------------
-
-::
-
-    signoff sim signoff/gorcdc.toml ring --corner ss_cold --samples 4 -j 4
-
-on the ring bench of the commit that follows e185996. The bench no longer has
-a spare ring: before the ring runs, every x is tied through 1 mOhm to one slow
-ramp and each cell's b is read as it falls, so each level carries that cell's
-own mismatch (doc/design_notes.rst, "The spare cell's switching level"). The
-five runs took about 10 minutes each, and none stalled. The samples are taken to be
-samples 1 to 4 above: the seeds are fixed, and sample 3, which read no short
-cell in either run, reads within 0.1 ns of its earlier figures in every cell.
-How signoff draws its seeds was not read.
-
-.. list-table:: per run: switching level of each cell, dead time of each cell, the period law's dead time, law_ratio
+.. list-table:: per sample: switching level and dead time of each cell, worst cell, the period law's dead time
    :header-rows: 1
 
    * - Run
      - Levels, cells 0 to 4 (V)
      - Dead time, cells 0 to 4 (ns)
      - Law (ns)
-     - law_ratio
-     - Cell fit residual
    * - nominal
-     - 0.7365 in every cell
+     - 0.7365 0.7365 0.7365 0.7365 0.7365
      - 6.18 6.18 6.17 6.17 6.17
      - 5.90
-     - 0.956
-     - 44 ps
    * - 1
      - 0.7103 0.7411 0.7315 0.7363 0.7362
      - 6.27 5.37 7.09 7.88 6.52
      - 6.34
-     - 0.957
-     - 67 ps
    * - 2
      - 0.7236 0.7380 0.7449 0.7374 0.7482
      - 8.42 6.24 7.15 6.10 5.15
      - 6.33
-     - 0.957
-     - 74 ps
    * - 3
      - 0.7252 0.7525 0.7417 0.7293 0.7383
      - 5.32 6.71 6.12 5.49 5.81
      - 5.64
-     - 0.957
-     - 46 ps
    * - 4
      - 0.7094 0.7304 0.7430 0.7533 0.7427
      - 6.58 8.09 6.59 6.58 6.97
      - 6.65
-     - 0.956
-     - 67 ps
+   * - 5
+     - 0.7194 0.7211 0.7523 0.8103 0.7483
+     - 5.66 5.71 6.39 9.55 6.61
+     - 6.49
+   * - 6
+     - 0.7215 0.7065 0.7327 0.7564 0.7173
+     - 5.20 4.58 5.70 8.12 5.96
+     - 5.66
+   * - 7
+     - 0.7138 0.6807 0.7270 0.7221 0.7424
+     - 6.09 4.16 5.49 6.11 5.98
+     - 5.35
+   * - 8
+     - 0.7400 0.7330 0.7097 0.7289 0.7567
+     - 6.11 6.89 5.13 5.69 6.77
+     - 5.85
+   * - 9
+     - 0.7341 0.7257 0.7323 0.7662 0.7134
+     - 6.57 5.73 5.95 5.10 5.54
+     - 5.53
+   * - 10
+     - 0.7652 0.7647 0.7350 0.7176 0.7567
+     - 6.56 6.36 7.60 4.89 6.96
+     - 6.20
+   * - 11
+     - 0.7283 0.7797 0.7268 0.7361 0.7342
+     - 7.14 7.21 7.10 7.34 4.52
+     - 6.37
+   * - 12
+     - 0.7389 0.7617 0.7287 0.7005 0.7398
+     - 6.33 6.37 4.24 4.93 8.63
+     - 5.85
+   * - 13
+     - 0.7345 0.7509 0.7392 0.7723 0.7560
+     - 7.15 8.21 7.19 8.13 7.39
+     - 7.29
+   * - 14
+     - 0.7477 0.7196 0.7334 0.7759 0.7671
+     - 6.82 5.74 5.90 6.95 10.21
+     - 6.82
+   * - 15
+     - 0.7522 0.7112 0.7328 0.7572 0.7285
+     - 7.92 5.84 5.17 8.37 6.69
+     - 6.52
+   * - 16
+     - 0.7377 0.7353 0.7508 0.7276 0.7393
+     - 5.54 6.24 7.27 4.81 6.10
+     - 5.73
+   * - 17
+     - 0.7195 0.7176 0.7042 0.7175 0.7490
+     - 5.57 5.85 6.35 6.98 5.46
+     - 5.79
+   * - 18
+     - 0.7385 0.7624 0.7688 0.7120 0.7034
+     - 6.59 9.83 6.66 5.24 5.72
+     - 6.54
+   * - 19
+     - 0.7566 0.7489 0.7032 0.7455 0.6956
+     - 6.82 8.58 5.23 6.71 4.63
+     - 6.12
+   * - 20
+     - 0.6988 0.7745 0.7423 0.7412 0.7328
+     - 5.04 9.19 6.33 6.12 5.97
+     - 6.26
+   * - 21
+     - 0.7308 0.7026 0.7210 0.7402 0.7327
+     - 7.52 5.66 5.66 6.06 4.82
+     - 5.70
+   * - 22
+     - 0.7746 0.7280 0.7271 0.7356 0.7937
+     - 8.39 5.81 6.85 6.78 8.77
+     - 7.01
+   * - 23
+     - 0.7532 0.7189 0.7090 0.7416 0.7084
+     - 6.88 5.94 6.38 6.19 4.70
+     - 5.75
+   * - 24
+     - 0.7354 0.7441 0.7194 0.7212 0.7158
+     - 5.39 7.02 4.80 4.92 5.00
+     - 5.20
+   * - 25
+     - 0.7074 0.7154 0.7346 0.7639 0.7585
+     - 6.49 5.89 5.77 8.18 6.64
+     - 6.31
+   * - 26
+     - 0.7235 0.7410 0.7468 0.7243 0.7413
+     - 4.47 5.54 6.96 7.00 5.35
+     - 5.62
+   * - 27
+     - 0.7678 0.7330 0.7581 0.7531 0.7463
+     - 6.89 6.43 6.88 7.73 7.48
+     - 6.78
+   * - 28
+     - 0.7840 0.7762 0.7115 0.7182 0.7501
+     - 6.64 9.47 5.14 6.28 6.90
+     - 6.60
+   * - 29
+     - 0.7405 0.7366 0.7513 0.7681 0.7097
+     - 6.53 5.59 6.69 7.87 6.23
+     - 6.29
+   * - 30
+     - 0.7304 0.7442 0.7364 0.7330 0.7573
+     - 6.83 5.63 6.51 5.94 7.93
+     - 6.30
 
-With each cell's own level, no cell reads below 5.15 ns. law_ratio lies between
-0.956 and 0.957 in every run, where it spread from 0.96 to 10.1 with the spare
-cell's level, and the cell fit residuals are 46 to 74 ps, against up to 786 ps.
-The cells' levels spread by 8 to 10 mV (sigma over the five runs). The worst
-cell reads 6.71 to 8.42 ns, against 6.18 ns nominal, so mismatch adds up to
-2.2 ns to the worst cell at ss_cold. The dead_time row, judged at the nominal
-corner, misses there either way. Samples 5 to 30 were not rerun with this
-bench; the 30-sample ring run stays in signoff/pending (mismatch).
+Every sample misses the dead_time row, as the nominal ss_cold corner does.
+Mismatch moves the worst cell from 6.18 ns to a mean of 7.96 ns, and to
+10.21 ns in sample 14. A cell's dead time follows its own switching level
+(correlation 0.64 over the 150 cells, about 35 ps a millivolt, from a
+straight-line fit); which devices of the cell carry that link was not traced.
+The law's dead
+time, which averages the five cells, spreads far less (5.20 to 7.29 ns), and
+law_ratio stays between 0.955 and 0.961, so the five-current fit of each cell
+and the period law agree under mismatch. Samples 1 to 4 read the same figures
+as a four-sample run made before this one with the same bench, to the last
+printed digit.
+
+An earlier run of this bench, with one switching level for all five cells
+taken from a DC sweep of a spare ring (commit e185996), was stopped after 12 of
+30 samples: two samples stalled in that sweep for over 50 minutes, and in 6 of
+the 12 a cell read 0.70 to 0.97 ns because the spare cell's level lay above the
+cell's own. That is why the bench now takes each cell's own level
+(doc/design_notes.rst).

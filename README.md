@@ -98,12 +98,13 @@ phase margin were met, the dead time missed at ss with 1.62 V and -40 C
 (5.90 ns) and the law agreement at ff and 85 C with 1.62 V (0.78 and 0.80);
 the ring at ff with 1.98 V and -40 C gave no figure, its DC sweep stalled. `make mismatch`
 (doc/mismatch.rst) gave a span of 396.6 to 403.4 kHz over 30 trim samples at
-ss_cold; its ring run stopped after 12 of 30 samples, two of them stalled the
-same way. The ring bench now reads each cell's own switching level from a slow
-ramp in the ring, with no DC sweep (doc/design_notes.rst). With it, `signoff sim`
-of the ring (extracted) gave 1.46 ns at tt, 6.18 ns at ss_cold and 5.15 to
-8.42 ns in the cells of the first four ss_cold mismatch samples, and ended at
-ff with 1.98 V and -40 C: 1.63 ns, law agreement 0.37.
+ss_cold. Its first ring run stopped after 12 of 30 samples, two of them stalled
+the same way, so the ring bench now reads each cell's own switching level from
+a slow ramp in the ring, with no DC sweep (doc/design_notes.rst). With it,
+`signoff sim` of the ring (extracted) gave 1.46 ns at tt and 6.18 ns at
+ss_cold, a worst cell of 6.11 to 10.21 ns over all 30 ss_cold mismatch samples
+(law agreement 0.955 to 0.961), and ended at ff with 1.98 V and -40 C: 1.63 ns,
+law agreement 0.37.
 
 The decimator's own Icarus tests (`make test`) pass: 28,294 comparisons and a
 reset test with no unknown output over 1,020 clocks.
