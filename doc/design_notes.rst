@@ -329,9 +329,63 @@ So time moves between the ramp and the cell's delay with the current, and
 neither the per-cell form nor the period law holds it exactly. The period law
 is the one that sets the distortion (its residual at ff_hot is 66 ppm), and
 the per-cell figure that the dead_time row judges is the higher of the two
-there. Why ff_hot shows the shift most is not found. No change to the cell
-has been tried against it yet; the row stays in signoff/pending with this
-analysis.
+there. Why ff_hot shows the shift most is not found.
+
+Three attempts cut the coupling of b onto x by shrinking the feedback PMOS,
+whose gate-drain capacitance is most of it. Each size was patched into both
+the schematic and the layout script of a copy and run with ``signoff sim
+signoff/gorcdc.toml ring --corner ff_hot`` on the extracted ring (commit
+f19f686 for the rest of the design):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feedback PMOS
+     - law_ratio
+     - Worst cell
+     - Law dead time
+     - Law residual
+     - Cell fit residual
+   * - 1/0.5 (as drawn)
+     - 0.453
+     - 1.62 ns
+     - 0.72 ns
+     - 115 ppm
+     - 134 ps
+   * - 0.42/0.5
+     - 0.564
+     - 1.38 ns
+     - 0.78 ns
+     - 21 ppm
+     - 26 ps
+   * - 0.42/0.8
+     - 0.400
+     - 1.67 ns
+     - 0.66 ns
+     - 87 ppm
+     - 65 ps
+   * - 0.42/0.15
+     - 4.22
+     - 1.19 ns
+     - 4.81 ns
+     - 1,337 ppm
+     - 42 ps
+
+The narrower device moves the ratio the right way but not far enough, the
+longer one adds gate area and takes it back, and the short one wrecks the law
+(its residual reaches 1,337 ppm), which was not traced further but fits a
+current into x that the mirror's output current does not include, such as the
+off-state leakage of a short device at 85 C. 0.42/0.5 was also run at the
+other corners (drawn 1/0.5 in brackets, same runs or the CI of 24f4580): tt
+1.55 ns (1.46), law_ratio 0.952 (0.966), law residual 102 ppm (66); ss_hot
+2.68 ns (2.71), 0.926 (0.93), 36 ppm (42); ss_cold 6.14 ns (6.18), 0.956
+(0.956), 157 ppm (170). It was not taken: the row still misses at ff_hot, and
+at tt both the dead time and the law residual get worse. DRC and LVS of the
+0.42/0.5 layout passed (``signoff run signoff/ccro.toml --only drc,lvs`` on
+the copy). What is left is the wiring between b, y and x (about 0.4 fF) and
+the threshold inverter's own gate-drain capacitance, which need a layout
+change or a neutralising capacitance from a, and neither has been tried. The
+row stays in signoff/pending with this analysis.
 
 The spare cell's switching level
 --------------------------------
