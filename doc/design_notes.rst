@@ -383,9 +383,14 @@ other corners (drawn 1/0.5 in brackets, same runs or the CI of 24f4580): tt
 at tt both the dead time and the law residual get worse. DRC and LVS of the
 0.42/0.5 layout passed (``signoff run signoff/ccro.toml --only drc,lvs`` on
 the copy). What is left is the wiring between b, y and x (about 0.4 fF) and
-the threshold inverter's own gate-drain capacitance, which need a layout
-change or a neutralising capacitance from a, and neither has been tried. The
-row stays in signoff/pending with this analysis.
+the threshold inverter's own gate-drain capacitance. A fourth attempt added a
+neutralising capacitance from a, which rises as b falls, onto x: an NMOS of
+0.42/0.15 with its source and drain on x and its gate on a, once or twice in
+every cell. It was a study of the schematic (``signoff sim ... ring --corner
+ff_hot --schematic``), which reads law_ratio 0.479 as it stands; one device
+gave 0.441 and two gave 0.468, so it was not taken either. A layout change to
+the b and y wiring has not been tried. The row stays in signoff/pending with
+this analysis.
 
 The spare cell's switching level
 --------------------------------
