@@ -37,10 +37,9 @@ mirror current. The row's figure is the worst cell's t_d.
 ## Results
 
 Figures from `signoff run signoff/gorcdc.toml` and `signoff run signoff/ccro.toml`
-on commit 9852b6b (SIGNOFF OPEN for both once the law_agreement row at ff_hot
-stands in `signoff/pending`), at the four corners of the specification (tt 1.8 V
-27 C; ss 1.62 V -40 C and 85 C with passives high; ff 1.98 V 85 C with passives
-low). The ring is simulated as its extracted layout (Magic, capacitance only) in
+in the `.ci/run` of commit 0a8edce (SIGNOFF OPEN for both), at the four
+corners of the specification (tt 1.8 V 27 C; ss 1.62 V -40 C and 85 C with
+passives high; ff 1.98 V 85 C with passives low). The ring is simulated as its extracted layout (Magic, capacitance only) in
 every bench; the conveyor, trim mirror and sampler are schematics with junction
 areas and estimated wire loads. The model, spectrum, decimator sign-off bench
 and flow are not built yet.
@@ -53,8 +52,8 @@ and flow are not built yet.
 | Span before trim, reset code 0 (reported) | none | 285.0 to 314.6 kHz | all four corners | ring extracted |
 | Trim code found (reported) | none | 13 (ff_hot) to 19 (ss_hot), 15 at tt | all four corners | ring extracted |
 | Trim code at tt in the middle half (our row) | 8 to 23 | 15 | tt | ring extracted |
-| Dead time per cell, worst cell | at most 3 ns | 1.45 ns at tt, 2.70 at ss_hot, 1.75 at ff_hot; 6.19 at ss_cold, missed (pending) | all four corners | extracted |
-| Period law's dead time over the cells' (our row) | 0.9 to 1.1 | 0.97 at tt, 0.95 at ss_cold, 0.93 at ss_hot; 0.39 at ff_hot, missed (pending) | all four corners | extracted |
+| Dead time per cell, worst cell | at most 3 ns | 1.46 ns at tt, 2.71 at ss_hot, 1.62 at ff_hot; 6.18 at ss_cold, missed (pending) | all four corners | extracted |
+| Period law's dead time over the cells' (our row) | 0.9 to 1.1 | 0.97 at tt, 0.96 at ss_cold, 0.93 at ss_hot; 0.45 at ff_hot, missed (pending) | all four corners | extracted |
 | Oscillation start after enable, 1 and 20 pF | at most 20 us | 6.2 to 10.0 us | all four corners | ring extracted |
 | Analog power, full-scale input, trimmed | at most 10 uW | 9.23 uW | tt | ring extracted |
 | Decoded 0 to 200 nA step, typical | at most 3% | 1.0% | tt | ring extracted, decimator RTL |
@@ -63,28 +62,22 @@ and flow are not built yet.
 | Model agreement, SNDR, SFDR, SNDR at typical | see the specification | not built yet (pending) | | model |
 | Decimator bench, reset test, flow slack and violations | see the specification | not built yet (pending) | | |
 
-The ring bench now reads each cell's own switching level (below). The CI run of
-commit 24f4580 (`signoff run signoff/gorcdc.toml`, extracted ring, SIGNOFF OPEN)
-gave with it a worst-cell dead time of 1.46 ns at tt, 2.71 ns at ss_hot,
-1.62 ns at ff_hot and 6.18 ns at ss_cold (missed), and a law agreement of
-0.97, 0.93, 0.45 (missed) and 0.96 at the same corners, with law residuals of
-66, 42, 115 and 170 ppm. The two rows above are from 9852b6b.
-
 Other figures of the same runs:
 
 | Figure | Result | Bench |
 |---|---|---|
-| Law residual, five currents 200 to 400 nA | 32 ppm at tt, 142 at ss_cold, 50 at ss_hot, 72 at ff_hot | ring |
-| Q fitted by the law, and its ratio to C_MIM V_sw | 100 to 110 fC, 1.29 to 1.41 | ring |
-| Switching level V_sw (spare cell, DC sweep, the bench of that commit) | 0.736 V at ss_cold to 0.898 V at ff_hot | ring |
+| Law residual, five currents 200 to 400 nA | 66 ppm at tt, 170 at ss_cold, 42 at ss_hot, 115 at ff_hot | ring |
+| Q fitted by the law, and its ratio to C_MIM V_sw | 100 to 110 fC, 1.28 to 1.41 | ring |
+| Switching level V_sw, each cell on a slow ramp in the ring | 0.7365 V at ss_cold to 0.8980 V at ff_hot, alike in the five cells | ring |
 | Ring current at tt, code 15, 400 nA into the mirror | 4.31 uA, of which 1.68 uA mirror outputs | ring |
 | First valid word after the high window, against 15625 times the counted steps per clock | -0.08 to +0.07% | channel |
 | Counted against timed steps, 100-clock windows | -0.30 to +0.56 steps | channel |
-| Cold start, iref and en together (gates nothing) | 38 to 81 us | startup |
+| Cold start, iref and en together (gates nothing) | 54 to 81 us | startup |
 
-The front end (`signoff sim signoff/gorcdc.toml frontend`, schematic, same
-commit): conveyor gain error -0.002 to -0.003% and nonlinearity 0.0002% over
-0 to 200 nA, V_IN 296 to 337 mV, and the trim mirror's output ratio between
+The front end (`signoff sim signoff/gorcdc.toml frontend`, schematic, commit
+9852b6b; CI runs it at every corner through the stretch rows
+conveyor_nonlinearity and mirror_nonlinearity, which gate nothing): conveyor
+gain error -0.002 to -0.003% and nonlinearity 0.0002% over 0 to 200 nA, V_IN 296 to 337 mV, and the trim mirror's output ratio between
 400 and 200 nA in 0.21 to 0.30% below its input ratio. That compression is why
 the law is fitted against each cell's measured current and not against the
 input current. `make ring-parts` (schematic, tt, code 15, 400 nA) splits the
@@ -179,17 +172,34 @@ pytest, and `signoff`.
 CPU times are user time of `signoff sim signoff/gorcdc.toml BENCH --corner tt` on
 this machine while other runs shared its eight cores, so they are upper bounds.
 The whole of `.ci/run` for commit df9063d passed on the CI machine in 3,244 s
-(54 min), within its 120-minute limit. On this machine, `signoff run
-signoff/gorcdc.toml` of commit 9852b6b took 60.6 min of wall time and 305.8 min of
-user CPU summed over its runs (the planted-fault run 5.6 min of it), and `signoff
-run signoff/ccro.toml` 26.6 min of wall time and 45.3 min of CPU, both while other
-runs shared the eight cores; those CPU sums are over the plan's 3 hours and are
-upper bounds for the same reason. The whole of `.ci/run` for commit 24f4580, in a
-fresh clone with an empty HOME on this machine with nothing else running, took
-41.8 min of wall time and 235 min of CPU (user 14,003 s and system 98 s, from
-`/usr/bin/time -v`). That is an unshared measurement, and it is over the plan's
-3 hours of CPU, so on a 2-core machine the run would need about 2 hours, at
-the 120-minute limit; the CPU total stands in signoff/pending (ci-cpu).
+(54 min), within its 120-minute limit.
+
+The whole of `.ci/run` for commit 0a8edce, in a fresh clone with an empty HOME
+on this machine, took 41.4 min of wall time and 232.8 min of CPU (user
+13,868 s and system 99 s, from `/usr/bin/time -v`); two single-thread ngspice
+runs of another folder shared the machine for about 8 minutes of it. Its CPU
+by part, summed over every process that ran in the clone from `/proc`, read
+every 2 s (229.9 min in all; a process's last 2 s can be missed):
+
+| Part | Runs | CPU (min) |
+|---|---|---|
+| channel: whole-channel step with the decimator (d_cosim) | 4 corners | 59.2 |
+| channel: its production trim | 4 corners | 19.9 |
+| trim, span_mismatch row | 8 samples at tt | 46.9 |
+| trim | 4 corners | 23.0 |
+| planted fault swapped_trim_bits (trim bench) | 4 corners | 27.1 |
+| startup | 4 corners, 2 sensors | 18.2 |
+| ring, ccro.toml | 4 corners | 14.1 |
+| ring, gorcdc.toml | 4 corners | 13.4 |
+| power: its production trim | tt | 6.0 |
+| power: whole channel at 200 nA | tt | 0.6 |
+| the rest (loop, DC runs, layout, DRC, LVS, Python, Icarus tests) | | 1.5 |
+
+The production trim, which runs the whole channel at 0 and 200 nA for three to
+five codes, takes 123 of the 230 minutes, in the trim bench and inside the
+channel and power benches, since benches share no results. The total is over
+the plan's 3 hours of CPU, so on a 2-core machine the run would need about
+2 hours, at the 120-minute limit; it stands in signoff/pending (ci-cpu).
 
 ## Documents
 
