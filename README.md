@@ -197,9 +197,27 @@ every 2 s (229.9 min in all; a process's last 2 s can be missed):
 
 The production trim, which runs the whole channel at 0 and 200 nA for three to
 five codes, takes 123 of the 230 minutes, in the trim bench and inside the
-channel and power benches, since benches share no results. The total is over
-the plan's 3 hours of CPU, so on a 2-core machine the run would need about
-2 hours, at the 120-minute limit; it stands in signoff/pending (ci-cpu).
+channel and power benches, since benches share no results. The next `.ci/run`,
+of commit a47cb54 (two stretch rows added, each a DC run of about a second),
+took 45.6 min of wall time and 257.6 min of CPU (user 15,350 s, system 107 s)
+with nothing else running, so the same work varies by about 10% in CPU time
+on this machine. Either total is over the plan's 3 hours of CPU, so on a 2-core
+machine the run would need about 2 hours, at the 120-minute limit; it stands in
+signoff/pending (ci-cpu).
+
+Where the channel transient spends its time was read from the first 60 us of
+the ss_cold channel deck of that run, in plain ngspice on one thread:
+
+| Variant | CPU (s) | Time points |
+|---|---|---|
+| as the bench runs it | 94.6 | 45,571 |
+| without the decimator's co-simulation and its input bridges | 73.0 | 37,241 |
+| with a 5 ns step limit in place of 3 ns | 90.3 | 38,227 |
+
+A time point costs about 2 ms whichever way, so the analog circuit itself
+takes most of the time; the co-simulation adds about 30% and the step limit
+about 5%. Cutting the channel run therefore needs fewer time points or a
+smaller matrix, and neither has been tried.
 
 ## Documents
 
