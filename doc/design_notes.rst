@@ -327,7 +327,8 @@ limit and one that also saves y, a and b of cell 0.
 
 So time moves between the ramp and the cell's delay with the current, and
 neither the per-cell form nor the period law holds it exactly. The period law
-is the one that sets the distortion (its residual at ff_hot is 66 ppm), and
+is the one that sets the distortion (its residual at ff_hot was 66 ppm in
+that run, and is 115 ppm on the present ring bench), and
 the per-cell figure that the dead_time row judges is the higher of the two
 there. Why ff_hot shows the shift most is not found.
 
@@ -376,7 +377,8 @@ longer one adds gate area and takes it back, and the short one wrecks the law
 (its residual reaches 1,337 ppm), which was not traced further but fits a
 current into x that the mirror's output current does not include, such as the
 off-state leakage of a short device at 85 C. 0.42/0.5 was also run at the
-other corners (drawn 1/0.5 in brackets, same runs or the CI of 24f4580): tt
+other corners (drawn 1/0.5 in brackets: at tt and ss_hot from the CI of
+deb94ef, at ss_cold from the nominal run of doc/mismatch.rst): tt
 1.55 ns (1.46), law_ratio 0.952 (0.966), law residual 102 ppm (66); ss_hot
 2.68 ns (2.71), 0.926 (0.93), 36 ppm (42); ss_cold 6.14 ns (6.18), 0.956
 (0.956), 157 ppm (170). It was not taken: the row still misses at ff_hot, and

@@ -39,10 +39,10 @@ mirror current. The row's figure is the worst cell's t_d.
 Figures from `signoff run signoff/gorcdc.toml` and `signoff run signoff/ccro.toml`
 in the `.ci/run` of commit 0a8edce (SIGNOFF OPEN for both), at the four
 corners of the specification (tt 1.8 V 27 C; ss 1.62 V -40 C and 85 C with
-passives high; ff 1.98 V 85 C with passives low). The ring is simulated as its extracted layout (Magic, capacitance only) in
-every bench; the conveyor, trim mirror and sampler are schematics with junction
-areas and estimated wire loads. The model, spectrum, decimator sign-off bench
-and flow are not built yet.
+passives high; ff 1.98 V 85 C with passives low). The ring is simulated as its
+extracted layout (Magic, capacitance only) in every bench; the conveyor, trim
+mirror and sampler are schematics with junction areas and estimated wire loads.
+The model, spectrum, decimator sign-off bench and flow are not built yet.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
@@ -77,7 +77,8 @@ Other figures of the same runs:
 The front end (`signoff sim signoff/gorcdc.toml frontend`, schematic, commit
 9852b6b; CI runs it at every corner through the stretch rows
 conveyor_nonlinearity and mirror_nonlinearity, which gate nothing): conveyor
-gain error -0.002 to -0.003% and nonlinearity 0.0002% over 0 to 200 nA, V_IN 296 to 337 mV, and the trim mirror's output ratio between
+gain error -0.002 to -0.003% and nonlinearity 0.0002% over 0 to 200 nA, V_IN
+296 to 337 mV, and the trim mirror's output ratio between
 400 and 200 nA in 0.21 to 0.30% below its input ratio. That compression is why
 the law is fitted against each cell's measured current and not against the
 input current. `make ring-parts` (schematic, tt, code 15, 400 nA) splits the
@@ -200,10 +201,11 @@ five codes, takes 123 of the 230 minutes, in the trim bench and inside the
 channel and power benches, since benches share no results. The next `.ci/run`,
 of commit a47cb54 (two stretch rows added, each a DC run of about a second),
 took 45.6 min of wall time and 257.6 min of CPU (user 15,350 s, system 107 s)
-with nothing else running, so the same work varies by about 10% in CPU time
-on this machine. Either total is over the plan's 3 hours of CPU, so on a 2-core
-machine the run would need about 2 hours, at the 120-minute limit; it stands in
-signoff/pending (ci-cpu).
+with nothing else running, and that of deb94ef, which changed only this file
+and signoff/pending, 40.7 min and 230.0 min (user 13,704 s, system 94 s). The
+same work thus varies by about 10% in CPU time on this machine. Every total
+is over the plan's 3 hours of CPU, so on a 2-core machine the run would need
+about 2 hours, at the 120-minute limit; it stands in signoff/pending (ci-cpu).
 
 Where the channel transient spends its time was read from the first 60 us of
 the ss_cold channel deck of that run, in plain ngspice on one thread:
