@@ -134,7 +134,7 @@ from each sample's ``post.log``.
      - 3.43 mV
      - 0.32 mV
 
-.. list-table:: per sample: switching level and dead time of each cell, worst cell, the period law's dead time
+.. list-table:: per run: switching level and dead time of each cell, the period law's dead time
    :header-rows: 1
 
    * - Run
@@ -271,8 +271,8 @@ Mismatch moves the worst cell from 6.18 ns to a mean of 7.96 ns, and to
 10.21 ns in sample 14. A cell's dead time follows its own switching level
 (correlation 0.64 over the 150 cells, about 35 ps a millivolt, from a
 straight-line fit); which devices of the cell carry that link was not traced.
-The law's dead
-time, which averages the five cells, spreads far less (5.20 to 7.29 ns), and
+The law's dead time, which averages the five cells, spreads far less (5.20 to
+7.29 ns), and
 law_ratio stays between 0.955 and 0.961, so the five-current fit of each cell
 and the period law agree under mismatch. Samples 1 to 4 read the same figures
 as a four-sample run made before this one with the same bench, to the last
