@@ -4,14 +4,20 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/gorcdc.toml
 
-include layout/Makefile.inc
+.PHONY: all convert step python-packages rtl test test-python test-rtl signoff cases ring-parts crossings mismatch clean
 
-.PHONY: all convert python-packages rtl test test-python test-rtl signoff cases ring-parts crossings mismatch clean
-
-# main job: the whole channel converts a 0 to 200 nA step at typical
+# main job: at typical, the model takes its parameters from the transistor blocks, is trimmed
+# as production does and converts a 490 Hz tone through the decimator RTL (about 5 minutes)
 all: convert
 
-convert: python-packages rtl layout
+# after all, so that its layout target does not become the default goal
+include layout/Makefile.inc
+
+convert: python-packages layout
+	signoff sim $(CONFIG) spectrum --corner tt
+
+# the whole transistor channel trims and decodes a 0 to 200 nA step at typical (about 20 minutes)
+step: python-packages rtl layout
 	signoff sim $(CONFIG) channel --corner tt
 
 rtl: $(BUILD)/decimator_tb.vvp $(BUILD)/decimator_reset_tb.vvp $(BUILD)/decimator_cosim.vvp
@@ -57,7 +63,7 @@ ring-parts:
 # one bench at one crossing a job, each in its own run folder (make -j4 crossings);
 # logs and reports in build/crossings, results in doc/crossings.rst
 CROSSINGS := ss_cold_1v62_plow ff_hot_1v62_plow ff_hot_1v62_phigh ss_cold_1v98_phigh ff_cold_1v98_phigh ss_hot_1v98_plow
-CROSSING_BENCHES := channel trim ring startup loop frontend
+CROSSING_BENCHES := channel trim trimlaw ring startup loop frontend
 CROSSING_RUNS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(BUILD)/crossings/$(b).$(c).exit))
 
 crossings: $(CROSSING_RUNS)

@@ -1,26 +1,26 @@
 """Whole channel at one corner: production trim, then a 0 to 200 nA step decoded by the decimator RTL."""
 
-import math
 import subprocess
 
-from channel_sim import (F_CLK, ROOT, SPAN_TARGET, BenchError, corner, production_trim,
-                         ring_rate, run_bench, step_transient)
+import numpy as np
+
+from channel_sim import (F_CLK, ROOT, SPAN_TARGET, BenchError, corner, print_trim,
+                         production_trim, ring_rate, run_bench, step_transient)
 from gorcdc.vcd import read_vcd
+from gorcdc.waveform import window_edges
 
 WINDOW = 100
-RATIO = 125
 T_RESET = 0.2e-6
 T_EN = 0.7e-6
-LOW_START = 25          # clock index of the first window edge
-T_STEP = 127e-6
 READ_AFTER = 0.3e-6     # after the rising edge at 0.5 us + k us
 
-# The decimator drops the first two words after en, so the first valid one
-# comes 3 * RATIO clocks after the edge that samples en high.
-EN_CLOCK = math.ceil((T_EN - 0.5e-6) * F_CLK)
-WORD_CLOCK = EN_CLOCK + 3 * RATIO
-HIGH_START = WORD_CLOCK - WINDOW - 6
-T_STOP = 0.5e-6 + WORD_CLOCK / F_CLK + 0.5e-6
+# clock indices of the window starts; the low window starts 10.8 us after en, as the
+# trim's does, and the high one 35 us after the step, when the conveyor has recharged
+# the sensor
+LOW_START = 11
+T_STEP = 112e-6
+HIGH_START = 147
+T_STOP = 0.5e-6 + (HIGH_START + WINDOW) / F_CLK + 1e-6
 
 STATUS = ["error"] + [f"count{bit}" for bit in range(15, -1, -1)]
 WORD = ["valid"] + [f"data{bit}" for bit in range(16, -1, -1)]
@@ -74,13 +74,13 @@ def count_at(changes, clock):
 def main():
     c = corner()
     trim = production_trim()
+    print_trim(trim)
     code = trim["chosen"]["code"]
-    print(f"code = {code}")
 
     vvp = build_decimator(c["dir"])
     outputs = " ".join(f"{name}_d" for name in STATUS + WORD)
     wave = step_transient("channel", code, T_EN, T_STEP, T_STOP,
-                          extra=decimator_lines(vvp, c["vdd"]),
+                          extra=decimator_lines(vvp, c["vdd"]), saves="i(vdd)",
                           control=f"eprvcd {outputs} > channel.vcd")
     changes = read_vcd(c["dir"] / "channel.vcd")
 
@@ -104,16 +104,14 @@ def main():
         suffix = "" if name == "low" else "_high"
         print(f"count_minus_timed_steps{suffix} = {steps - 5 * frequency * WINDOW / F_CLK:.3f}")
 
-    # first valid word after the high window, against the steps counted in it
-    after = 0.5e-6 + high_end / F_CLK
-    rises = [time for time, value in changes["valid_d"] if value == "1" and time > after]
-    if not rises:
-        raise BenchError(f"no valid word between {after:g} s and the stop at {T_STOP:g} s")
-    word = word_at(changes, WORD[1:], rises[0])
-    expected = RATIO * RATIO * high / WINDOW
-    print(f"first_word = {word}")
-    print(f"first_word_expected = {expected:.1f}")
-    print(f"first_word_error_pct = {100 * (word / expected - 1):.3f}")
+    # analog power at full scale: whole ring periods of phi0 in the high window
+    begin = 0.5e-6 + HIGH_START / F_CLK
+    t = wave["time"]
+    rises = window_edges(t, wave["v(xchan.phi0)"], c["vdd"], begin, begin + WINDOW / F_CLK)
+    keep = (t >= rises[0]) & (t <= rises[-1])
+    supply = -np.trapezoid(wave["i(vdd)"][keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    print(f"supply_ua = {supply * 1e6:.4f}")
+    print(f"analog_uw = {supply * c['vdd'] * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Decks and runs shared by the trim, channel and power benches."""
+"""Decks and runs shared by the trim and channel benches."""
 
 import os
 import re
@@ -20,6 +20,7 @@ SPAN_TARGET = 400e3
 FULL_SCALE = 200e-9
 TRIM_CLOCKS = 1000
 MAX_EXTRA_CODES = 2
+CONVERGED_WITHIN = 0.011
 
 
 class BenchError(RuntimeError):
@@ -81,34 +82,6 @@ def common(title):
 .param vdd={c['vdd']}
 vdd vdda 0 {c['vdd']}
 """
-
-
-def alpha_table():
-    """Mirror gain of output 0 at every code, from one DC run."""
-    c = corner()
-    text = common("gorcdc trim mirror gain at all codes") + f"""
-imir mirror_in 0 dc 300n
-ven en 0 {c['vdd']}
-{pins(0, c['vdd'])}
-xtrim vdda 0 mirror_in en trim0 trim1 trim2 trim3 trim4 out0 out1 out2 out3 out4 trim_mirror
-vout0 out0 0 0.5
-vout1 out1 0 0.5
-vout2 out2 0 0.5
-vout3 out3 0 0.5
-vout4 out4 0 0.5
-.control
-set num_threads=1
-"""
-    for code in range(32):
-        for bit in range(5):
-            text += f"alter vtrim{bit} dc = {c['vdd'] if code >> bit & 1 else 0}\n"
-        text += f"op\nlet gain = i(vout0) / 300n\necho \"alpha_{code} = $&gain\"\n"
-    text += ".endc\n.end\n"
-    log = run_deck("alpha", text)
-    found = dict(re.findall(r"^alpha_(\d+) = (\S+)$", log, re.M))
-    if len(found) != 32:
-        raise BenchError(f"alpha: {len(found)} of 32 codes printed")
-    return [float(found[str(code)]) for code in range(32)]
 
 
 SENSOR = """* sensor: current with real edges, 10 pF and 10 GOhm
@@ -200,12 +173,10 @@ def counted(frequency, steps):
 
 # time plan of the trim runs, one at 0 nA and one at 200 nA, each settled from the
 # operating point on
-# At 0 nA the conveyor takes about 25 us after en to recover from the mirror
-# switching on, and the ring period creeps by 0.2 to 0.3% until then, so the low
-# window starts later than the high one.
+# The ring starts more slowly at 0 nA, so the low window starts later than the high one.
 T_EN = 0.5e-6
-LOW = (24.5e-6, 40.5e-6)
-HIGH = (10.5e-6, 18.5e-6)
+LOW = (10.5e-6, 26.5e-6)
+HIGH = (6.5e-6, 14.5e-6)
 
 
 def _level_rate(code, level, window):
@@ -274,3 +245,17 @@ def production_trim():
     chosen, _ = pick([(c, r["counted"]) for c, r in results.items()], SPAN_TARGET)
     return {"code0": start, "span0": span0, "computed": code, "results": results,
             "chosen": results[chosen]}
+
+
+def print_trim(trim):
+    """The trim's figures; the trim register resets to code 0, so code 0 gives the untrimmed span."""
+    best, untrimmed = trim["chosen"], trim["code0"]
+    print(f"span_code0_counted_khz = {trim['span0'] / 1e3:.3f}")
+    print(f"code = {best['code']}")
+    print(f"code_computed = {trim['computed']}")
+    print(f"span_counted_khz = {best['counted'] / 1e3:.3f}")
+    print(f"span_khz = {best['span'] / 1e3:.3f}")
+    print(f"f_low_khz = {best['f_low'] / 1e3:.3f}")
+    print(f"f_high_khz = {best['f_high'] / 1e3:.3f}")
+    print(f"span_untrimmed_khz = {untrimmed['span'] / 1e3:.3f}")
+    print(f"converged = {int(abs(best['counted'] / SPAN_TARGET - 1) <= CONVERGED_WITHIN)}")

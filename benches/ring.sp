@@ -34,6 +34,18 @@ vp2 mx2 x2 0
 vp3 mx3 x3 0
 vp4 mx4 x4 0
 
+* wire loads of the channel top: mirror outputs to the ring, phases to the sampler
+cwx0 mx0 0 3f
+cwx1 mx1 0 3f
+cwx2 mx2 0 3f
+cwx3 mx3 0 3f
+cwx4 mx4 0 3f
+cwp0 phi0 0 3f
+cwp1 phi1 0 3f
+cwp2 phi2 0 3f
+cwp3 phi3 0 3f
+cwp4 phi4 0 3f
+
 * each cell's own switching level: in a first run every x is tied through 1 mOhm to a
 * ramp of 0.06 mV/ns, 25 times slower than x ramps at ss_cold, and each cell's b is read
 * as it falls; the mismatch of each cell is in its own level. Ties of 1 Ohm let the
@@ -77,8 +89,8 @@ end
 foreach inano 200 250 300 350 400
   let ival = $inano * 1e-9
   alter imir dc = $&ival
-  * as long as five periods at ss_hot after 9 us of settling, which ring_post.py repeats
-  let stop = 9.6e-6 + 14.4e-6 * 200 / $inano
+  * as long as five periods at ss_hot after 5 us of settling, which ring_post.py repeats
+  let stop = 5.6e-6 + 14.4e-6 * 200 / $inano
   tran 1n $&stop 0 2n
   wrdata ring_$inano v(x0) v(x1) v(x2) v(x3) v(x4) v(phi0) v(phi1) v(phi2) v(phi3) v(phi4) i(vp0) i(vp1) i(vp2) i(vp3) i(vp4) i(vring)
 end

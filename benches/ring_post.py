@@ -15,13 +15,13 @@ from gorcdc.lawfit import fit_law
 from gorcdc.waveform import check_reaches, edges, read_wrdata
 
 CURRENTS_NA = (200, 250, 300, 350, 400)
-SETTLE = 9e-6
+SETTLE = 5e-6
 LEVEL_RAMP = (1e-6, 21e-6)     # s, the ramp of the level run, as the deck sets it
 
 
 def plan(current_na):
     """Stop time and window of the run at one current, as the deck sets them."""
-    stop = 9.6e-6 + 14.4e-6 * 200 / current_na
+    stop = 5.6e-6 + 14.4e-6 * 200 / current_na
     return stop, (SETTLE, stop - 0.6e-6)
 MIM_UNITS = 3
 ROOT = Path(__file__).resolve().parent.parent
@@ -44,10 +44,9 @@ def period_mean(wave, vdd, current):
     return np.trapezoid(current[keep], t[keep]) / (t[keep][-1] - t[keep][0])
 
 
-def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    log = (run / "run.log").read_text()
+def ring_figures(run, vdd, log):
+    """Every figure of the ring bench, in print order, from its runs in the folder run and its log."""
+    figures = {}
     unit = printed(log, "mim_unit_ff") * 1e-15
     cell = (ROOT / "spice" / "ccro.spice").read_text().split(".ends ccro_cell")[0]
     if cell.count("sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8") != MIM_UNITS:
@@ -79,33 +78,52 @@ def main():
         currents.append(ramp_currents(t, mirror, x, phi, vdd, levels, *window))
         delays.append(delay.per_cell)
         frequencies.append(1 / delay.period)
-        print(f"f_{current}n_khz = {1e-3 / delay.period:.4f}")
-        print(f"i_cell_{current}n_na = {1e9 * np.mean(currents[-1]):.3f}")
+        figures[f"f_{current}n_khz"] = 1e-3 / delay.period
+        figures[f"i_cell_{current}n_na"] = 1e9 * np.mean(currents[-1])
     top = wave
 
     fit = fit_dead_time(currents, delays)
     law = fit_law([np.mean(row) for row in currents], frequencies)
     mean = float(np.mean(fit.dead_time))
     capacitance = law.charge / level
-    print(f"switching_level_v = {level:.4f}")
+    figures["switching_level_v"] = level
     for cell in range(5):
-        print(f"switching_level_cell{cell}_v = {levels[cell]:.4f}")
+        figures[f"switching_level_cell{cell}_v"] = levels[cell]
     for cell in range(5):
-        print(f"dead_time_cell{cell}_ns = {fit.dead_time[cell] * 1e9:.4f}")
-    print(f"dead_time_ns = {fit.worst * 1e9:.4f}")
-    print(f"switching_offset_mv = {1e3 * np.mean(fit.charge) / capacitance:.3f}")
-    print(f"cell_fit_residual_ps = {max(fit.residual) * 1e12:.2f}")
-    print(f"law_dead_time_ns = {law.dead_time * 1e9:.4f}")
-    print(f"law_ratio = {law.dead_time / mean:.4f}")
-    print(f"law_residual_ppm = {law.residual * 1e6:.2f}")
-    print(f"q_fc = {law.charge * 1e15:.3f}")
-    print(f"q_over_cmim_vsw = {law.charge / (MIM_UNITS * unit * level):.4f}")
+        figures[f"dead_time_cell{cell}_ns"] = fit.dead_time[cell] * 1e9
+    figures["dead_time_ns"] = fit.worst * 1e9
+    figures["switching_offset_mv"] = 1e3 * np.mean(fit.charge) / capacitance
+    figures["cell_fit_residual_ps"] = max(fit.residual) * 1e12
+    figures["law_dead_time_ns"] = law.dead_time * 1e9
+    figures["law_ratio"] = law.dead_time / mean
+    figures["law_residual_ppm"] = law.residual * 1e6
+    figures["q_fc"] = law.charge * 1e15
+    figures["q_over_cmim_vsw"] = law.charge / (MIM_UNITS * unit * level)
 
     # ring current at full scale, whole periods; the outputs' share comes from the mirror supply
     outputs = period_mean(top, vdd, sum(top[f"i(vp{k})"] for k in range(5)))
-    print(f"mirror_outputs_ua = {outputs * 1e6:.4f}")
-    print(f"ring_supply_ua = {-period_mean(top, vdd, top['i(vring)']) * 1e6:.4f}")
-    print(f"ring_total_ua = {(outputs - period_mean(top, vdd, top['i(vring)'])) * 1e6:.4f}")
+    figures["mirror_outputs_ua"] = outputs * 1e6
+    figures["ring_supply_ua"] = -period_mean(top, vdd, top["i(vring)"]) * 1e6
+    figures["ring_total_ua"] = (outputs - period_mean(top, vdd, top["i(vring)"])) * 1e6
+    return figures, law
+
+
+# decimals of each printed figure, by the end of its name
+DECIMALS = (("_khz", 4), ("_na", 3), ("_v", 4), ("_ns", 4), ("_mv", 3), ("_ps", 2),
+            ("_ratio", 4), ("_ppm", 2), ("_fc", 3), ("_vsw", 4), ("_ua", 4))
+
+
+def show(name, value):
+    places = next(places for end, places in DECIMALS if name.endswith(end))
+    print(f"{name} = {value:.{places}f}")
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures, _ = ring_figures(run, vdd, (run / "run.log").read_text())
+    for name, value in figures.items():
+        show(name, value)
 
 
 if __name__ == "__main__":

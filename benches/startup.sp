@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 2n 45u 0 5n
+tran 2n 30u 0 5n
 wrdata startup_warm v(xchan.phi0) v(xchan.phi1) v(xchan.phi2) v(xchan.phi3) v(xchan.phi4)
 
 * cold start with the 20 pF sensor only, the slower one, since it gates nothing

@@ -264,7 +264,38 @@ period of its second half differs from its first half by more than 0.2%. At
 0.2 to 0.3% until about 25 us after en, because the conveyor recovers slowly
 from the charge that the mirror's gate lines take when en switches them on.
 Each code now runs two transients from the operating point, and the 0 nA
-window starts 24 us after en.
+window started 24 us after en until the cause below was removed.
+
+The mirror's gate lines upset the conveyor at en
+------------------------------------------------
+
+The trim's 0 nA window used to start 24 us after en, because until then the
+ring period ran 0.2 to 0.3% short. Plain ngspice runs of the whole channel
+(code 15, 0 nA, extracted ring) traced it to the trim mirror's output gate
+lines. While en was low the selectors held them at vdda, and when en rose they
+were switched onto the mirror gate. The fixed parts of the five outputs hold
+about 2.4 pF of gate, so the mirror gate jumped from 0.97 V to 1.68 V at tt,
+and only I_IN + I_B = 200 nA pulled it back. That step on the drain of the
+conveyor's cascode lifted ``iin`` by about 2 mV, and the conveyor's loop took
+some 25 us to bring it back. Meanwhile the 10 pF sensor discharged into the
+mirror input, so the ring ran fast.
+
+While en is low, the output gate lines are now parked about 0.3 V above the
+mirror gate, at a level made inside the trim mirror from the same input
+current. A 1/16 PMOS tap copies about 1/300 of it, an NMOS pair divides that
+by 16, and a 24/1 PMOS diode carries the result. When en rises the lines move
+by only 0.3 V. With en high, a line that the code leaves off is pulled to vdda
+as before, so every code's gain is unchanged within 0.002% at the four corners
+(trimlaw bench). At 0 nA the period is now within 0.06% of its final value
+8 us after en at every corner, against 0.25 to 0.36% before. While en is low
+the five outputs carry 1.0 to 1.8 nA in all (300 nA input), and the channel's
+standby current rises by about 3 nA. The trim windows now start 10 us (0 nA)
+and 6 us (200 nA) after the start of the run, which takes 30% off the CPU time
+of each code's pair of runs. The ring also starts sooner: 4.5 us at tt and
+5.5 us at ss_hot, against 7.0 to 8.6 us before. The ring bench had waited
+9 us after en for the same reason; it now waits 5 us, and its figures at tt,
+ss_cold and ff_hot moved by at most 0.01 ns (``signoff sim`` of the ring at
+both settling times).
 
 The decimator's data and valid never reached the bench
 ------------------------------------------------------
@@ -422,3 +453,47 @@ At tt (``signoff sim signoff/gorcdc.toml ring --corner tt``, extracted ring)
 every cell reads 0.8330 V and the dead time 1.46 ns; over 30 ss_cold samples
 the cells read 4.16 to 10.21 ns and law_ratio 0.955 to 0.961 (doc/mismatch.rst),
 and the run at ff_cold_1v98_phigh ended in about 10 minutes.
+
+The model ran 31% fast on the ring bench's current
+--------------------------------------------------
+
+The first model bench at tt (``signoff sim signoff/gorcdc.toml model``, ring
+extracted) stopped because the model ran 5.2 steps a clock at 200 nA and
+code 15, and the first spectrum run at ss_hot trimmed the model to code 4
+where the transistors take 19. The model took the cell current as the trim
+mirror's DC run gives it (alpha of 1.368 at code 15 and tt, outputs held at
+0.5 V), while the ring bench fits Q against the current that it measures
+between each mirror output and its x. That current leaves out the charge that
+the mirror's own output drains and the wire to the ring take on every ramp,
+so on the ring bench at 400 nA a cell carries about 550 nA while x is held
+low and 400 to 430 nA into x during the ramp. Fix: the model's Q is the law's
+Q scaled by the ratio of the mirror's DC current to the measured current at
+the ring bench's five currents (1.31 at tt and 1.33 at ff_hot, the same within
+0.0004 at all five). t_d does not change with the scale of the current.
+
+The model read 1.8% fast against the whole channel
+--------------------------------------------------
+
+With Q scaled, the model still ran 1.77% fast at tt at every one of the five
+currents. The channel top adds an estimated 3 fF of wire on each x (the mirror
+outputs running to the ring) and on each phase, and the ring bench had
+neither, so its Q was short by about 2.5 fC. The ring bench now carries the
+same wire loads, on the mirror side of its ammeters, and the model agrees with
+the channel within 0.04% at tt and ff_hot. The ring bench's own figures moved
+with it: 1.50 ns at tt against 1.46 ns before, and a law_ratio of 0.966.
+
+The planted slip on the threshold path
+--------------------------------------
+
+The planted circuit fault must fail the dead_time row at a corner where it
+passes and the sfdr row at ss_hot, which needs the law's t_d there to pass
+about 5 ns. The layout script leaves room for a threshold inverter of at most
+0.35 um length between the discharge switch and the first taper stage. Three
+slips were tried at ss_hot on a copy with both views patched (DRC and LVS
+clean, ``signoff sim`` of the ring, extracted): the threshold inverter at
+0.6/0.35 gave 5.40 ns for the worst cell and 5.03 ns for the law, which puts
+the law's HD2 near -52 dB, too close to the row; the first taper stage with
+its sizes swapped (N 1/0.15, P 0.42/0.15) gave 2.92 ns; the threshold inverter
+at 0.42/0.35 gave 5.84 ns and 5.50 ns. The last is tests/faults/weak_threshold_inverter.patch:
+on the spectrum bench at ss_hot it gives sfdr_db 49.77 (sndr_db 49.52)
+against 52.

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed against the specification before any circuit was
 designed. Each row is a failing case that was worked through the plan, with
 the fix that went into the design and the test or run that now covers it.
-A second review of the plan added rows 8 to 10, and the review of the revised
-ring cell after the first cut added rows 11 to 13.
+A second review of the plan added rows 8 to 10, the review of the revised
+ring cell after the first cut added rows 11 to 13, and the review of the plan
+for the model, the spectrum and the CI budget added rows 14 to 17.
 
 .. list-table::
    :header-rows: 1
@@ -106,8 +107,10 @@ ring cell after the first cut added rows 11 to 13.
      - A .noise bench of one cell biased at its switching point, converted to
        period jitter and fed to the model at each corner, as a stated
        estimate.
-     - Not built yet: the model comes later, and the row stands in
-       signoff/pending (ring-noise).
+     - spectrum bench at ss_cold, ss_hot and tt: front_noise_estimate_pa,
+       threshold_drift_estimate_pa and jitter_estimate_ps from .noise runs of
+       the front end and of one ring cell at its switching level, both fed to
+       the model as seeded noise before sndr_db is taken.
    * - 11
      - Q is not C_L V_TH alone. About a third of it is fixed charge on x
        (mirror output drains, switch drain, gates, wire), so halving the MIM
@@ -143,3 +146,53 @@ ring cell after the first cut added rows 11 to 13.
        current as t_d + S/I.
      - ring bench: switching_level_v and each cell's level, switching_offset_mv, the per-cell
        dead times and law_ratio (row law_agreement, 0.9 to 1.1).
+   * - 14
+     - A model that takes t_d from one transient, or from the cells' own fit,
+       gets the switching offset or the charge that the taper couples onto x
+       as dead time. At ss_cold about 5 mV at 2.3 mV/ns adds 2.2 ns, so the
+       model would print an HD2 near -51.7 dB and fail the 52 dB SFDR row on an
+       artefact, while the 1% agreement row cannot see it.
+     - moderate
+     - The model takes Q and t_d from the ring bench's fit of the period
+       against each cell's measured current at five currents, at the same
+       corner, and is never fitted to the run that it is compared with.
+     - model bench at every corner: model_dead_time_ns beside the worst cell's
+       dead_time_ns, law_residual_ppm, and freq_error_pct against the whole
+       channel at 0 to 200 nA (row model_agreement); spectrum bench prints
+       hd2_law_db beside the measured hd2_db.
+   * - 15
+     - The ring is drawn, so every bench simulates its extraction. A slip
+       patched into spice/ccro.spice alone changes only LVS, and a slip that
+       adds a fraction of a nanosecond cannot move the SFDR at ss_hot, which
+       fails only once the law's t_d passes about 5 ns.
+     - serious
+     - The planted slip (the threshold inverter drawn 0.42/0.35 instead of
+       0.6/0.15) is patched into the schematic and the layout script alike,
+       and it roughly doubles the dead time at ss_hot.
+     - faults weak_threshold_inverter_dead_time (spec:dead_time) and
+       weak_threshold_inverter_sfdr (spec:sfdr) in signoff/gorcdc.toml.
+   * - 16
+     - Cutting the trim-bit fault and the conveyor's recovery after en saves
+       at most a quarter of the 123 CPU-minutes that the production trim takes
+       in CI, which leaves the run near 180 minutes before the model and
+       spectrum benches are added.
+     - moderate
+     - The channel bench is the production flow of one part. It trims, converts
+       the step and reads the analog power in its own full-scale window, so
+       each corner runs one production trim, and the span, trim and power rows
+       take their figures from it. The trim bench remains for the eight
+       span_mismatch samples, and the trim-bit fault moves to a DC bench of the
+       trim law.
+     - README table of the CI's CPU and wall time, measured with
+       /usr/bin/time -v in a clean clone.
+   * - 17
+     - A trim law with a range of at least 1.85 and every step at most 2.0% is
+       impossible (1.02^31 = 1.848), so a correct mirror fails a check that
+       holds both.
+     - minor
+     - The range must be at least 1.72 (the K spread of 1.68 at the
+       crossings, with margin), centred near 0.99 of nominal, with every step
+       at most 2.0% at tt and 2.6% at every corner.
+     - trimlaw bench at the four corners (rows trim_law_range,
+       trim_law_steps, trim_law_steps_typical and trim_law_monotonic), and
+       the crossings record.

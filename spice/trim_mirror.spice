@@ -35,6 +35,23 @@ xpassp line on_b g vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xoff line on vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends trim_select
 
+* Output gate selector. While en is low the line is parked at park, about 0.3 V above
+* the mirror gate, and not at vdda. When en rises the line then moves only that far, so
+* the mirror gate and the conveyor's output take little charge. At 0 nA the ring period
+* is then within 0.1% of its final value 8 us after en, where it crept for 25 us before.
+* With en high, a line that the code leaves off is pulled to vdda through the series
+* pair, which keeps the trim law as it was. The pull-ups are long for the same leakage
+* reason as in trim_select.
+.subckt trim_select_parked vdda vssa g on en en_b line park
+xinv on_b on vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvn on_b on vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpassn line on g vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpassp line on_b g vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff line on mid vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoffen mid en_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpark line en park vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends trim_select_parked
+
 * One output: a fixed part and three segments added by the MSB decode.
 * The segments add 0.161, 0.186 and 0.216 of the fixed part's current, so each
 * MSB step continues the LSB steps. Every device is 7 um wide or more, because
@@ -77,10 +94,20 @@ xnone vdda vssa trim3 trim4 msb_none trim_nor2
 xon1 vdda vssa en_b msb_none on_o1 trim_nor2
 xon2 vdda vssa en_b trim4_b on_o2 trim_nor2
 xon3 vdda vssa en_b trim3_b trim4_b on_o3 trim_nor3
-xs3 vdda vssa in on_o0 oline0 trim_select
-xs4 vdda vssa in on_o1 oline1 trim_select
-xs5 vdda vssa in on_o2 oline2 trim_select
-xs6 vdda vssa in on_o3 oline3 trim_select
+xs3 vdda vssa in on_o0 on_o0 en_b oline0 park trim_select_parked
+xs4 vdda vssa in on_o1 on_o0 en_b oline1 park trim_select_parked
+xs5 vdda vssa in on_o2 on_o0 en_b oline2 park trim_select_parked
+xs6 vdda vssa in on_o3 on_o0 en_b oline3 park trim_select_parked
+
+* parking level of the output gate lines
+* The 1/16 tap copies about 1/300 of the input current, the NMOS pair divides that by 16,
+* and the 24/1 diode then sits 0.28 to 0.33 V closer to vdda than in. While en is low the
+* five outputs carry about 1/2000 of their full-code current. The tap and diode add about
+* 1 nA of supply current.
+xpark_tap ptap in vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_nd ptap ptap vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpark_ns park ptap vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpark_d park park vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * outputs, one per ring cell
 xout0 vdda out0 oline0 oline1 oline2 oline3 trim_output
