@@ -45,7 +45,8 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
        MSBs, decoded to a thermometer, add output segments. Every design step
        is under 2.0% and the design range is 1.78 (1.02^31 = 1.85 is the most
        any 32-code law with 2.0% steps can reach).
-     - trim bench at every corner (law_range, law_max_step_pct, span_khz), and
+     - trimlaw bench (law_range, law_max_step_pct) and channel bench
+       (span_khz) at every corner, and
        ``make crossings`` at the six crossings (doc/crossings.rst): the trim
        converged at all six with codes 6 to 23.
    * - 4
@@ -54,7 +55,7 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
      - serious
      - The code is computed from counts and then the computed code and its
        nearer neighbour are compared; span_khz is printed from edge timing.
-     - trim bench (span_counted_khz beside span_khz); tests/test_counting.py
+     - channel and trim benches (span_counted_khz beside span_khz); tests/test_counting.py
        has a known one-step error at each window end.
    * - 5
      - A three-high pattern sampled inside a dead time, read as "hold", turns
@@ -89,7 +90,7 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
      - Every trim decision is taken from counts over 1,000 clocks and the
        design law of the mirror, never from the sample's DC table. Edge timing
        only prints span_khz.
-     - trim bench (code, span_counted_khz); tests/test_trim.py.
+     - channel and trim benches (code, span_counted_khz); tests/test_trim.py.
    * - 9
      - valid rises 8 clocks after en, while the sinc2 still holds 249 clocks
        of start-up, so the first word reads about -67 nA at 100 nA input.
@@ -133,7 +134,7 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
        C_L were sized against that budget.
      - ring bench: mirror_outputs_ua, ring_supply_ua and ring_total_ua;
        ``make ring-parts`` for the split of the ring supply into threshold
-       stage, feedback and taper; power bench at tt (analog_uw).
+       stage, feedback and taper; channel bench at tt (analog_uw).
    * - 13
      - A dead-time window that starts at the threshold inverter's DC trip
        point counts part of the switching offset, which scales as 1/I, as

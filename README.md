@@ -19,9 +19,10 @@ Methodology for Dead Time Linearised Current Controlled Ring Oscillator ADCs"
 
 The analog blocks are hand-written SPICE on `nfet_01v8`, `pfet_01v8` and
 `cap_mim_m3_1` in `spice/`, one block a file, with `spice/gorcdc.spice` as the
-channel top. The decimator is `rtl/decimator.sv`. The measurements that the
-benches make (dead time, the dead-time law, counting and the production trim)
-are the Python package `gorcdc/`.
+channel top. The decimator is `rtl/decimator.sv`. The real-number model of the
+channel is `model/gorcdc_model.sv`. The measurements that the benches make
+(dead time, the dead-time law, counting, the production trim, the noise
+conversions and the spectrum) are the Python package `gorcdc/`.
 
 Each ring cell has three 31 fF MIM units on its load node x, fed straight by
 its trim-mirror output and emptied by one NMOS switch gated by the previous
@@ -30,75 +31,96 @@ inverters drives the phase; the second taper stage gates the feedback PMOS
 that snaps x to the rail. We measure the dead time on each cell's own edges,
 from x crossing the cell's own switching level (the x at which the second taper
 stage flips while every x of the ring is tied to a slow ramp, in a run before
-the ring runs) to the next phase falling, at five
-currents, and fit each cell's delay as t_d + S/I_cell against its measured
-mirror current. The row's figure is the worst cell's t_d.
+the ring runs) to the next phase falling, at five currents, and fit each
+cell's delay as t_d + S/I_cell against its measured mirror current. The row's
+figure is the worst cell's t_d.
+
+While en is low the trim mirror parks its output gate lines about 0.3 V above
+the mirror gate, so that switching them on at en disturbs the conveyor very
+little, and the ring reaches its final period within 0.06% about 8 us after en
+at 0 nA.
+
+## Model
+
+The model computes, once a clock, the conveyor's output
+(gain times input plus the 200 nA bias), the cell current alpha(code) times
+that, with the mirror's small compression, and the ring law
+f = I_cell / (5 (Q + I_cell t_d)). It integrates the ring phase and samples
+the five-bit pattern at the clock, with a three-high pattern while the phase
+sits inside a dead time and a frozen preset pattern while en is low. Every
+parameter comes from transistor runs at the same corner: the conveyor's gain
+and bias from the front-end DC sweep, alpha at all 32 codes from the mirror's
+DC run, and Q and t_d from the ring bench's fit of the period against the
+cells' measured current at five currents (Q scaled to the mirror's DC current,
+doc/design_notes.rst). The noise enters as seeded noise sized from .noise runs
+of the front end and of one ring cell at its switching level, so every noise
+figure is an estimate.
 
 ## Results
 
 Figures from `signoff run signoff/gorcdc.toml` and `signoff run signoff/ccro.toml`
-in the `.ci/run` of commit 0a8edce (SIGNOFF OPEN for both), at the four
-corners of the specification (tt 1.8 V 27 C; ss 1.62 V -40 C and 85 C with
-passives high; ff 1.98 V 85 C with passives low). The ring is simulated as its
-extracted layout (Magic, capacitance only) in every bench; the conveyor, trim
-mirror and sampler are schematics with junction areas and estimated wire loads.
-The model, spectrum, decimator sign-off bench and flow are not built yet.
+in the `.ci/run` of commit 5206592 in a clean clone, at the four corners of
+the specification (tt 1.8 V 27 C; ss 1.62 V -40 C and 85 C with passives high;
+ff 1.98 V 85 C with passives low). The ring is simulated as its extracted
+layout (Magic, capacitance only) in every bench; the conveyor, trim mirror and
+sampler are schematics with junction areas and estimated wire loads. ccro.toml
+ended SIGNOFF OPEN. gorcdc.toml ended SIGNOFF FAIL in that run only because its
+two threshold-inverter faults were aimed at the locked dead_time and sfdr rows,
+which already miss at ss_cold; they now aim at rows of our own at the corners
+where the design meets those limits.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| Span f(200 nA) - f(0) after trim | 392 to 408 kHz | 397.2 to 401.3 kHz | all four corners | ring extracted |
-| Span after trim, 8 mismatch samples | 392 to 408 kHz | 397.0 to 403.4 kHz | tt | ring extracted |
+| Span f(200 nA) - f(0) after trim | 392 to 408 kHz | 396.9 to 400.9 kHz | all four corners | ring extracted |
+| Span after trim, 8 mismatch samples | 392 to 408 kHz | 396.4 to 402.6 kHz | tt | ring extracted |
 | Production trim converges | 1 | 1 | all four corners | ring extracted |
-| Span before trim, reset code 0 (reported) | none | 285.0 to 314.6 kHz | all four corners | ring extracted |
+| Span before trim, code 0 (reported) | none | 284.9 to 314.1 kHz | all four corners | ring extracted |
 | Trim code found (reported) | none | 13 (ff_hot) to 19 (ss_hot), 15 at tt | all four corners | ring extracted |
-| Trim code at tt in the middle half (our row) | 8 to 23 | 15 | tt | ring extracted |
-| Dead time per cell, worst cell | at most 3 ns | 1.46 ns at tt, 2.71 at ss_hot, 1.62 at ff_hot; 6.18 at ss_cold, missed (pending) | all four corners | extracted |
-| Period law's dead time over the cells' (our row) | 0.9 to 1.1 | 0.97 at tt, 0.96 at ss_cold, 0.93 at ss_hot; 0.45 at ff_hot, missed (pending) | all four corners | extracted |
-| Oscillation start after enable, 1 and 20 pF | at most 20 us | 6.2 to 10.0 us | all four corners | ring extracted |
-| Analog power, full-scale input, trimmed | at most 10 uW | 9.23 uW | tt | ring extracted |
-| Decoded 0 to 200 nA step, typical | at most 3% | 1.0% | tt | ring extracted, decimator RTL |
-| Decoded 0 to 200 nA step | at most 3% | 0.0 to 1.0% | all four corners | ring extracted, decimator RTL |
+| Dead time per cell, worst cell | at most 3 ns | 1.49 ns at tt, 2.74 at ss_hot, 1.61 at ff_hot; 6.24 at ss_cold, missed (pending) | all four corners | extracted |
+| Oscillation start after enable, 1 and 20 pF | at most 20 us | 4.3 to 5.5 us | all four corners | ring extracted |
+| Analog power, full-scale input, trimmed | at most 10 uW | 9.22 uW | tt | ring extracted |
+| Decoded 0 to 200 nA step | at most 3% | 0.0 to 1.0% (1.0% at tt) | all four corners | ring extracted, decimator RTL |
 | Conveyor loop phase margin, 1, 5 and 20 pF | at least 45 deg | 67.1 to 87.8 deg | all four corners | schematic |
-| Model agreement, SNDR, SFDR, SNDR at typical | see the specification | not built yet (pending) | | model |
+| Model frequency against the channel, 0 to 200 nA | at most 1% | 0.045% at tt, 0.10% at ss_cold, 0.060% at ss_hot, 0.052% at ff_hot | all four corners | model against ring extracted |
+| SNDR, 490 Hz, 100 nA peak on 100 nA | at least 50 dB | 54.24 dB at ss_hot; 49.03 dB at ss_cold, missed (pending) | ss_cold, ss_hot | model, noise estimated |
+| SFDR, same tone | at least 52 dB | 55.13 dB at ss_hot; 49.31 dB at ss_cold, missed (pending) | ss_cold, ss_hot | model |
+| SNDR at typical (stretch) | at least 56 dB | 56.67 dB | tt | model, noise estimated |
 | Decimator bench, reset test, flow slack and violations | see the specification | not built yet (pending) | | |
+
+Rows of our own:
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| Trim code at tt in the middle half | 8 to 23 | 15 | ring extracted |
+| Period law's dead time over the cells' | 0.9 to 1.1 | 0.93 to 0.96; 0.46 at ff_hot, missed (pending) | extracted |
+| Trim law range | at least 1.72 | 1.756 to 1.775 | schematic |
+| Largest trim step | at most 2.6%, 2.0% at tt | 2.52% at ss_cold, 1.98% at tt | schematic |
+| Smallest trim step | above 0 | 0.66 to 1.62%; -0.115% at ss_hot (code 7 to 8), missed (pending) | schematic |
 
 Other figures of the same runs:
 
 | Figure | Result | Bench |
 |---|---|---|
-| Law residual, five currents 200 to 400 nA | 66 ppm at tt, 170 at ss_cold, 42 at ss_hot, 115 at ff_hot | ring |
-| Q fitted by the law, and its ratio to C_MIM V_sw | 100 to 110 fC, 1.28 to 1.41 | ring |
-| Switching level V_sw, each cell on a slow ramp in the ring | 0.7365 V at ss_cold to 0.8980 V at ff_hot, alike in the five cells | ring |
-| Ring current at tt, code 15, 400 nA into the mirror | 4.31 uA, of which 1.68 uA mirror outputs | ring |
-| First valid word after the high window, against 15625 times the counted steps per clock | -0.08 to +0.07% | channel |
-| Counted against timed steps, 100-clock windows | -0.30 to +0.56 steps | channel |
-| Cold start, iref and en together (gates nothing) | 54 to 81 us | startup |
+| Law t_d that the model takes | 1.43 ns at tt, 5.96 at ss_cold, 2.55 at ss_hot, 0.73 at ff_hot | model |
+| Law residual, five currents | 51 ppm at tt, 181 at ss_cold, 31 at ss_hot, 99 at ff_hot | model |
+| Model's Q (scaled to the mirror's DC current) | 133 to 143 fC | model |
+| HD2 of the tone against the law's prediction | -58.4 against -63.0 dB at tt, -49.3 against -50.4 at ss_cold, -55.1 against -57.8 at ss_hot | spectrum |
+| Front-end and ring noise at the input (.noise estimate) | 1.33 pA/rtHz at tt, 1.42 at ss_cold, 1.28 at ss_hot | spectrum |
+| Ring jitter a step (.noise estimate) | 239 ps at tt, 173 at ss_cold, 236 at ss_hot | spectrum |
+| Ring current at tt, code 15, 400 nA into the mirror | 4.33 uA | ring |
+| Cold start, iref and en together (gates nothing) | 53.7 to 81.8 us | startup |
 
-The front end (`signoff sim signoff/gorcdc.toml frontend`, schematic, commit
-9852b6b; CI runs it at every corner through the stretch rows
-conveyor_nonlinearity and mirror_nonlinearity, which gate nothing): conveyor
-gain error -0.002 to -0.003% and nonlinearity 0.0002% over 0 to 200 nA, V_IN
-296 to 337 mV, and the trim mirror's output ratio between
-400 and 200 nA in 0.21 to 0.30% below its input ratio. That compression is why
-the law is fitted against each cell's measured current and not against the
-input current. `make ring-parts` (schematic, tt, code 15, 400 nA) splits the
-ring current into 1.68 uA of mirror outputs, 1.31 uA in the threshold
-inverters, 0.70 uA of feedback and 0.55 uA in the taper stages.
+The measured HD2 lies 1 to 5 dB above the dead-time law's own prediction
+(Sec. II-B of the CCRO paper) because the trim mirror's compression adds a
+second harmonic in phase with it. A model run of the tt parameters without
+noise gave -58.4 dB, -63.3 dB with the mirror's compression taken out, and
+-102 dB with the dead time taken out as well (gorcdc.model through Icarus on
+the parameters of a tt spectrum run, outside CI).
 
-Outside CI, `make -j4 crossings` ran each block's shortest bench at the six
-crossings of supply, temperature and passives (doc/crossings.rst): the trim
-converged and the channel converted at all six (codes 6 to 23), start-up and
-phase margin were met, the dead time missed at ss with 1.62 V and -40 C
-(5.90 ns) and the law agreement at ff and 85 C with 1.62 V (0.78 and 0.80);
-the ring at ff with 1.98 V and -40 C gave no figure, its DC sweep stalled. `make mismatch`
-(doc/mismatch.rst) gave a span of 396.6 to 403.4 kHz over 30 trim samples at
-ss_cold. Its first ring run stopped after 12 of 30 samples, two of them stalled
-the same way, so the ring bench now reads each cell's own switching level from
-a slow ramp in the ring, with no DC sweep (doc/design_notes.rst). With it,
-`signoff sim` of the ring (extracted) gave 1.46 ns at tt and 6.18 ns at
-ss_cold, a worst cell of 6.11 to 10.21 ns over all 30 ss_cold mismatch samples
-(law agreement 0.955 to 0.961), and ended at ff with 1.98 V and -40 C: 1.63 ns,
-law agreement 0.37.
+The front end's input-referred noise (`signoff sim signoff/gorcdc.toml noise`,
+.noise, tt, ss_cold and ss_hot) is 0.98 to 1.07 pA/rtHz at 0 nA and 1.18 to
+1.61 pA/rtHz at 100 and 200 nA, over the plan's 1 pA/rtHz; the 16/16 bias pair
+leads at 0 nA and the mirror outputs' own devices at 200 nA.
 
 The decimator's own Icarus tests (`make test`) pass: 28,294 comparisons and a
 reset test with no unknown output over 1,020 clocks.
@@ -132,22 +154,28 @@ that failed stands in `signoff/pending`, which CI prints.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/gorcdc.toml` | models | every row of the specification (the locked `signoff/gorcdc.limits.toml`) and two rows of our own, with the ring simulated as its extracted layout and the other blocks as schematics |
+| `signoff/gorcdc.toml` | models | every row of the specification (the locked `signoff/gorcdc.limits.toml`) and rows of our own, with the ring simulated as its extracted layout and the other blocks as schematics |
 | `signoff/ccro.toml` | analog | the drawn ring alone: DRC, LVS, extraction (capacitance only), and the dead time on the extracted ring (`signoff/ccro.limits.toml`) |
 
 Planted faults, each a patch in `tests/faults/` whose first lines say that it
-is a deliberate test bug: trim bits 3 and 4 swapped in the decode (against the
-span row) and one C_L unit left unconnected in the layout script (against
-LVS). The weakened feedback device is not planted, because it does not move
-the dead time in this cell (`doc/design_notes.rst`), and stands in
-`signoff/pending`.
+is a deliberate test bug:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| trim bits 3 and 4 swapped in the MSB decode | `swapped_trim_bits.patch` | trim_law_steps (trimlaw bench) |
+| threshold inverter drawn 0.42/0.35 instead of 0.6/0.15, in the schematic and the layout script | `weak_threshold_inverter.patch` | dead_time_met_corners (ring bench, 5.91 ns at ss_hot) and sfdr_hot (spectrum bench through the model's t_d, 49.74 dB at ss_hot) |
+| one C_L unit left unconnected in the layout script | `open_cl_unit.patch` | LVS (ccro.toml) |
+
+The figures under the threshold-inverter slip are from the fault runs of the
+CI of 5206592.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make` | the main job: production trim at typical, then the whole channel (ring extracted, other blocks as transistors, decimator RTL in ngspice through Icarus) decodes a 0 to 200 nA step; prints the trim code, the decoded steps and `step_error_pct` |
-| `make test` | what CI runs: installs numpy and pytest, runs pytest on the measurements and the Icarus decimator and reset tests, builds the layout, then `signoff run` on every configuration in `signoff/` |
+| `make` | the main job, about 5 minutes: at typical, the model takes its parameters from the transistor blocks (ring extracted), is trimmed as production does and converts the 490 Hz tone through the decimator RTL; prints the code, `sndr_db` and `sfdr_db` |
+| `make step` | the whole transistor channel at typical, about 20 minutes: production trim, then the 0 to 200 nA step decoded by the decimator RTL in ngspice through Icarus, and the analog power |
+| `make test` | what CI runs: installs numpy and pytest, runs pytest on the measurements and the model and the Icarus decimator and reset tests, builds the layout, then `signoff run` on every configuration in `signoff/` |
 | `make layout`, `make layout-png` | the ring's GDS, and its picture in `doc/ccro_layout.png` |
 | `make ring-parts` | the ring's supply current at tt and full scale, split into mirror outputs, threshold stage, feedback and taper (schematic, plain ngspice) |
 | `make -j4 crossings` | each block's shortest bench at the six crossings of `sweeps/crossings.toml`, one bench at one crossing a job (outside CI, `doc/crossings.rst`) |
@@ -160,66 +188,42 @@ pytest, and `signoff`.
 
 ## Benches
 
-| Bench | Kind | Prints | CPU time at tt |
-|---|---|---|---|
-| ring | deck; ring fed by the trim mirror at code 15 (input swept 200 to 400 nA), loaded by the sampler; a first run with every x tied to a slow ramp gives each cell's switching level | dead_time_ns (worst cell), each cell's dead time, switching_level_v and each cell's level, switching_offset_mv, f and I_cell at five currents, law_dead_time_ns, law_ratio, law_residual_ppm, q_fc, q_over_cmim_vsw, mirror_outputs_ua, ring_total_ua | 8.9 min with 24 us runs at every current (now 17 to 24 us) |
-| trim | command; DC law of all 32 codes, then the production trim on the whole channel | span_khz (timed), span_counted_khz, span_untrimmed_khz, code, converged, law_max_step_pct, law_range | 7.0 min (each of the 8 mismatch samples at tt runs it again) |
-| channel | command; production trim, then the whole channel with the decimator RTL (d_cosim, Icarus) through a 0 to 200 nA step | step_error_pct, steps_low, steps_high, count_minus_timed_steps, first_word_error_pct; fails on a raised error flag | 21 min |
-| startup | deck; whole channel, en step at 0 nA with 1 and 20 pF, and a cold start (iref and en together) with 20 pF | start_us, cold_start_us | 6.6 min for both sensors with a cold start at each (now at 20 pF only) |
-| power | command; production trim, then the whole channel at 200 nA | analog_uw | 6.3 min |
-| loop | deck; AC loop gain of the conveyor loaded by the trim mirror | phase_margin_deg | 2 s for three sensors |
-| frontend | deck; DC sweep of the conveyor into the trim mirror, 0 to 200 nA | gain_error_pct, conveyor_nonlinearity_pct, vin_mv, mirror_nonlinearity_pct, mirror_ratio_400_200, mirror_compression_pct | 1 s |
-
-CPU times are user time of `signoff sim signoff/gorcdc.toml BENCH --corner tt` on
-this machine while other runs shared its eight cores, so they are upper bounds.
-The whole of `.ci/run` for commit df9063d passed on the CI machine in 3,244 s
-(54 min), within its 120-minute limit.
-
-The whole of `.ci/run` for commit 0a8edce, in a fresh clone with an empty HOME
-on this machine, took 41.4 min of wall time and 232.8 min of CPU (user
-13,868 s and system 99 s, from `/usr/bin/time -v`); two single-thread ngspice
-runs of another folder shared the machine for about 8 minutes of it. Its CPU
-by part, summed over every process that ran in the clone from `/proc`, read
-every 2 s (229.9 min in all; a process's last 2 s can be missed):
-
-| Part | Runs | CPU (min) |
+| Bench | Kind | Prints |
 |---|---|---|
-| channel: whole-channel step with the decimator (d_cosim) | 4 corners | 59.2 |
-| channel: its production trim | 4 corners | 19.9 |
-| trim, span_mismatch row | 8 samples at tt | 46.9 |
-| trim | 4 corners | 23.0 |
-| planted fault swapped_trim_bits (trim bench) | 4 corners | 27.1 |
-| startup | 4 corners, 2 sensors | 18.2 |
-| ring, ccro.toml | 4 corners | 14.1 |
-| ring, gorcdc.toml | 4 corners | 13.4 |
-| power: its production trim | tt | 6.0 |
-| power: whole channel at 200 nA | tt | 0.6 |
-| the rest (loop, DC runs, layout, DRC, LVS, Python, Icarus tests) | | 1.5 |
+| ring | deck; ring fed by the trim mirror at code 15 (input 200 to 400 nA), loaded by the sampler and the channel top's wire loads; a first run with every x tied to a slow ramp gives each cell's switching level | dead_time_ns (worst cell), each cell's dead time and level, switching_offset_mv, f and I_cell at five currents, law_dead_time_ns, law_ratio, law_residual_ppm, q_fc, q_over_cmim_vsw, mirror_outputs_ua, ring_total_ua |
+| channel | command; the production flow of one part: production trim, the 0 to 200 nA step through the decimator RTL (d_cosim, Icarus), and the analog power in the trimmed full-scale window of that run | span_khz, span_counted_khz, span_untrimmed_khz, code, converged, step_error_pct, count_minus_timed_steps, supply_ua, analog_uw; fails on a raised error flag |
+| trim | command; the production trim alone, for the mismatch samples | span_khz, span_counted_khz, code, converged |
+| trimlaw | command; DC run of the trim mirror at all 32 codes | law_range, law_max_step_pct, law_min_step_pct, alpha at each code |
+| startup | deck; whole channel, en step at 0 nA with 1 and 20 pF, and a cold start (iref and en together) with 20 pF | start_us, cold_start_us |
+| loop | deck; AC loop gain of the conveyor loaded by the trim mirror | phase_margin_deg |
+| frontend | deck; DC sweep of the conveyor into the trim mirror, 0 to 200 nA | gain_error_pct, conveyor_nonlinearity_pct, vin_mv, mirror_nonlinearity_pct, mirror_compression_pct |
+| model | command; front end, mirror and ring runs for the model's parameters, then the whole channel and the model at 0, 50, 100, 150 and 200 nA, code 15 | freq_error_pct, f_channel and f_model at each current, model_dead_time_ns beside dead_time_ns, model_q_fc, law_residual_ppm |
+| spectrum | command; the model's block runs and .noise runs, the model trimmed as production does, then the tone through the model and the decimator RTL (Icarus), 4,096 settled words, FFT (gorcdc/spectrum.py) | sndr_db, sfdr_db, hd2_db, hd2_law_db, code, the noise estimates |
+| noise | command; .noise of the front end at 0, 100 and 200 nA and of one ring cell at its switching level (no row uses it; the spectrum bench calls the same code) | front-end density and share by device, threshold noise, jitter_ps |
 
-The production trim, which runs the whole channel at 0 and 200 nA for three to
-five codes, takes 123 of the 230 minutes, in the trim bench and inside the
-channel and power benches, since benches share no results. The next `.ci/run`,
-of commit a47cb54 (two stretch rows added, each a DC run of about a second),
-took 45.6 min of wall time and 257.6 min of CPU (user 15,350 s, system 107 s)
-with nothing else running, and that of deb94ef, which changed only this file
-and signoff/pending, 40.7 min and 230.0 min (user 13,704 s, system 94 s). The
-same work thus varies by about 10% in CPU time on this machine. Every total
-is over the plan's 3 hours of CPU, so on a 2-core machine the run would need
-about 2 hours, at the 120-minute limit; it stands in signoff/pending (ci-cpu).
+## CI time
 
-Where the channel transient spends its time was read from the first 60 us of
-the ss_cold channel deck of that run, in plain ngspice on one thread:
+The whole `.ci/run` of commit 5206592 in a clean clone beside this one, with
+an empty HOME and nothing else running
+(`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`), took 34.0 min of
+wall time and 208.2 min of CPU (user 12,407 s, system 88 s). That is within
+the 35 minutes of wall time and over the plan's 180 minutes of CPU, which
+stays in `signoff/pending` (ci-cpu). Bench by bench, from `signoff sim` runs
+at one corner on this machine (user time, other runs sharing the cores):
 
-| Variant | CPU (s) | Time points |
+| Bench | CPU a run | Runs in CI |
 |---|---|---|
-| as the bench runs it | 94.6 | 45,571 |
-| without the decimator's co-simulation and its input bridges | 73.0 | 37,241 |
-| with a 5 ns step limit in place of 3 ns | 90.3 | 38,227 |
+| channel | 15 to 16 min (trim about 4, step 249 us about 11) | 4 corners |
+| trim, span_mismatch | about 5.6 min a sample | 8 samples at tt |
+| model | about 8 min (ring 3, five channel runs 3, the rest seconds) | 4 corners |
+| ring | about 3 min | 4 corners in each configuration, 4 more in the dead-time fault |
+| spectrum | about 4 min (ring 3, model in Icarus about 10 s) | 3 corners, 2 more in the sfdr fault |
+| startup | about 4.5 min | 4 corners |
 
-A time point costs about 2 ms whichever way, so the analog circuit itself
-takes most of the time; the co-simulation adds about 30% and the step limit
-about 5%. Cutting the channel run therefore needs fewer time points or a
-smaller matrix, and neither has been tried.
+The channel bench no longer reads the first valid data word after the step:
+that word comes 375 clocks after en, and waiting for it made the step run 377
+instead of 249 us. The decimator's data path is checked by its Icarus tests
+but no longer on the transistor channel's own patterns.
 
 ## Documents
 
