@@ -497,3 +497,12 @@ its sizes swapped (N 1/0.15, P 0.42/0.15) gave 2.92 ns; the threshold inverter
 at 0.42/0.35 gave 5.84 ns and 5.50 ns. The last is tests/faults/weak_threshold_inverter.patch:
 on the spectrum bench at ss_hot it gives sfdr_db 49.77 (sndr_db 49.52)
 against 52.
+
+signoff judges a planted fault on a whole row, and a row that already misses
+somewhere can catch nothing, so the slip could not be aimed at the locked
+dead_time and sfdr rows while they miss at ss_cold (CI of 5206592). It is
+judged on two rows of our own with the same limits at ss_hot, where the design
+meets them. Aimed at tt, ss_hot and ff_hot together (CI of 1d0897b), the
+slip failed the row at ss_hot (5.91 ns), but at tt and ff_hot the weak
+inverter let b chatter across 0.9 V in the level run, so the ring bench stopped
+with no figure there, and a stopped run is no catch.

@@ -163,7 +163,7 @@ is a deliberate test bug:
 | Fault | Patch | Must fail |
 |---|---|---|
 | trim bits 3 and 4 swapped in the MSB decode | `swapped_trim_bits.patch` | trim_law_steps (trimlaw bench) |
-| threshold inverter drawn 0.42/0.35 instead of 0.6/0.15, in the schematic and the layout script | `weak_threshold_inverter.patch` | dead_time_met_corners (ring bench, 5.91 ns at ss_hot) and sfdr_hot (spectrum bench through the model's t_d, 49.74 dB at ss_hot) |
+| threshold inverter drawn 0.42/0.35 instead of 0.6/0.15, in the schematic and the layout script | `weak_threshold_inverter.patch` | dead_time_ss_hot (ring bench, 5.91 ns at ss_hot) and sfdr_hot (spectrum bench through the model's t_d, 49.74 dB at ss_hot) |
 | one C_L unit left unconnected in the layout script | `open_cl_unit.patch` | LVS (ccro.toml) |
 
 The figures under the threshold-inverter slip are from the fault runs of the
