@@ -240,8 +240,8 @@ inverter's lag makes the feedback most useful, 0.42/0.8 gave 6.16 ns against
 drawn 0.42 wide instead of 0.6, gave 2.75 ns against 2.71 ns at ss_hot. Neither
 turns a passing corner into a failing one, so none of them is a planted fault.
 A slip that does would have to sit on the path from x through y, a and b to
-phi, rather than in the feedback device. The fault stays listed in
-signoff/pending.
+phi, rather than in the feedback device, so the feedback fault was dropped
+and a slip of the threshold inverter is planted instead (below).
 
 Latch flips from trapezoidal integration
 ----------------------------------------
