@@ -3,8 +3,8 @@
 import re
 from pathlib import Path
 
-from channel_sim import FULL_SCALE, ROOT, BenchError, corner, run_deck
-from ring_post import CURRENTS_NA, ring_figures
+from channel_sim import FULL_SCALE, ROOT, corner, run_deck
+from ring_post import CURRENTS_NA, printed, ring_figures
 from trimlaw import I_IN, alpha_table
 
 
@@ -18,13 +18,6 @@ def signoff_deck(path, title):
     if not re.search(r"^\s*\.subckt\s+ccro_cell\b", Path(c["netlist"]).read_text(), re.I | re.M):
         deck = re.sub(r"xring\.x(\d)\.", r"xring.x\1_", deck)
     return deck
-
-
-def printed(log, name):
-    found = re.findall(rf"^{name} = (\S+)$", log, re.M)
-    if len(found) != 1:
-        raise BenchError(f"the deck printed {len(found)} values of {name}, expected one")
-    return float(found[0])
 
 
 def front_end():
