@@ -19,7 +19,6 @@ F_CLK = 1e6
 SPAN_TARGET = 400e3
 FULL_SCALE = 200e-9
 TRIM_CLOCKS = 1000
-MAX_EXTRA_CODES = 2
 CONVERGED_WITHIN = 0.011
 
 
@@ -185,65 +184,43 @@ def _level_rate(code, level, window):
     return ring_rate(wave, *window)
 
 
-def measure_codes(codes):
-    """Timed frequencies at 0 and 200 nA, and the 1,000-clock counts they give, for each code.
-
-    The runs are independent single-thread ngspice runs, so two go at once.
-    """
-    jobs = [(code, level, window) for code in codes
-            for level, window in ((0, LOW), (FULL_SCALE, HIGH))]
-    with ThreadPoolExecutor(max_workers=min(2, len(jobs))) as pool:
-        rates = list(pool.map(lambda job: _level_rate(*job), jobs))
-    results = {}
-    for index, code in enumerate(codes):
-        (f_low, steps_low), (f_high, steps_high) = rates[2 * index:2 * index + 2]
-        results[code] = {
-            "code": code,
-            "f_low": f_low,
-            "f_high": f_high,
-            "span": f_high - f_low,
-            "n_low": counted(f_low, steps_low),
-            "n_high": counted(f_high, steps_high),
-        }
-    return results
-
-
 def measure_code(code):
-    return measure_codes([code])[code]
+    """Timed frequencies at 0 and 200 nA, and the 1,000-clock counts they give.
+
+    The two runs are independent single-thread ngspice runs, so they go at once.
+    """
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(lambda job: _level_rate(code, *job), ((0, LOW), (FULL_SCALE, HIGH)))
+    (f_low, steps_low), (f_high, steps_high) = low, high
+    return {
+        "code": code,
+        "f_low": f_low,
+        "f_high": f_high,
+        "span": f_high - f_low,
+        "n_low": counted(f_low, steps_low),
+        "n_high": counted(f_high, steps_high),
+    }
 
 
 def production_trim():
-    """Counts at code 0, the computed code and its nearer neighbour; the better one is kept.
-
-    If both lie on one side of the target, at most two more codes are counted
-    on that side, so the target ends up between two counted codes.
+    """Counts at code 0, the computed code, then its neighbours towards the target; the nearest is kept.
 
     Every decision is taken from 1,000-clock counts, which the bench derives from the
     timed ring period; edge timing itself is only reported.
     """
     from gorcdc.counting import span_from_counts
-    from gorcdc.trim import code_from_counts, neighbour, next_code, pick
+    from gorcdc.trim import search
 
-    start = measure_code(0)
-    code, span0 = code_from_counts(start["n_low"], start["n_high"], TRIM_CLOCKS, F_CLK,
-                                   SPAN_TARGET)
     results = {}
 
-    def count(*codes):
-        for c, result in measure_codes(codes).items():
-            result["counted"] = span_from_counts(result["n_low"], result["n_high"],
-                                                 TRIM_CLOCKS, F_CLK)
-            results[c] = result
+    def counted_span(code):
+        result = measure_code(code)
+        result["counted"] = span_from_counts(result["n_low"], result["n_high"], TRIM_CLOCKS, F_CLK)
+        results[code] = result
+        return result["counted"]
 
-    count(code, neighbour(code, SPAN_TARGET / span0))
-    # where the design law missed by more than a step, walk on until the target is bracketed
-    for _ in range(MAX_EXTRA_CODES):
-        further = next_code({c: r["counted"] for c, r in results.items()}, SPAN_TARGET)
-        if further is None:
-            break
-        count(further)
-    chosen, _ = pick([(c, r["counted"]) for c, r in results.items()], SPAN_TARGET)
-    return {"code0": start, "span0": span0, "computed": code, "results": results,
+    computed, span0, _, chosen = search(counted_span, SPAN_TARGET)
+    return {"code0": results[0], "span0": span0, "computed": computed, "results": results,
             "chosen": results[chosen]}
 
 

@@ -31,6 +31,9 @@ CELL_CURRENT = 300e-9
 JITTER_BAND = (1e6, 10e9)
 CAPACITANCE_FRACTIONS = (0.05, 0.15, 0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85)
 
+# The configurations select KLU, which gives wrong .noise results.
+SPARSE = ".options sparse\n"
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -81,7 +84,7 @@ def _device_share(totals, prefixes):
 
 def _front_end_deck():
     c = corner()
-    text = common("gorcdc front-end noise: conveyor into the trim mirror, one output") + f"""
+    text = common("gorcdc front-end noise: conveyor into the trim mirror, one output") + SPARSE + f"""
 * reference, and the sensor as the input of .noise
 iref vdda iref dc 200n
 isensor iin 0 dc 0 ac 1
@@ -213,7 +216,7 @@ def _ring_deck(level_v):
     vdd = c["vdd"]
     nodes, _ = _ring_nodes(c["netlist"])
     y, b = f"v({nodes['y']})", f"v({nodes['b']})"
-    text = common("gorcdc ring cell threshold noise, cell 0 of the ring with every x forced") + f"""
+    text = common("gorcdc ring cell threshold noise, cell 0 of the ring with every x forced") + SPARSE + f"""
 * en high and code {FRONT_CODE}, as from a register
 ven en_src 0 {vdd}
 ren en_src en 1k

@@ -38,14 +38,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran 2n 30u 0 5n
+tran 2n 20u 0 5n
 wrdata startup_warm v(xchan.phi0) v(xchan.phi1) v(xchan.phi2) v(xchan.phi3) v(xchan.phi4)
 
 * cold start with the 20 pF sensor only, the slower one, since it gates nothing
 let sensor = @csens[capacitance]
 if sensor > 10p
   alter @iref[pwl] = [ 0 0 1u 0 1.002u 200n ]
-  tran 2n 120u 0 5n
+  tran 2n 100u 0 5n
   wrdata startup_cold v(xchan.phi0) v(xchan.phi1) v(xchan.phi2) v(xchan.phi3) v(xchan.phi4)
 end
 .endc

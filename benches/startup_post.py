@@ -10,7 +10,7 @@ from gorcdc.startup import start_time
 from gorcdc.waveform import read_wrdata
 
 T_EN = 1e-6
-T_STOP = {"startup_warm": 30e-6, "startup_cold": 120e-6}
+T_STOP = {"startup_warm": 20e-6, "startup_cold": 100e-6}
 
 
 def measure(run, name, vdd):

@@ -1,4 +1,4 @@
-"""Production trim at one corner: counts at code 0, computed code, better neighbour."""
+"""Production trim at one corner: counts at code 0, the computed code and its neighbours."""
 
 from channel_sim import print_trim, production_trim, run_bench
 

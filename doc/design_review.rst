@@ -53,8 +53,9 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
      - A 100-clock count is good to one step, so the counted span is good to
        1%, and the stop rule can keep a code whose true span is 2.1% off.
      - serious
-     - The code is computed from counts and then the computed code and its
-       nearer neighbour are compared; span_khz is printed from edge timing.
+     - The code is computed from counts, then the computed code and its
+       neighbour on the side of the target that the counts show are
+       compared; span_khz is printed from edge timing.
      - channel and trim benches (span_counted_khz beside span_khz); tests/test_counting.py
        has a known one-step error at each window end.
    * - 5
@@ -78,9 +79,10 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
      - A channel transient costs about 0.75 s of CPU per simulated us, so a
        1 ms trim run per corner puts CI near 40 minutes before the flow.
      - serious
-     - One DC run gives the mirror law, 0 and 200 nA share one transient per
-       code, and only code 0, the computed code and one neighbour are
-       simulated. The 1,000-clock counts are derived from the timed period.
+     - One DC run gives the mirror law, each code takes one short run at 0 nA
+       and one at 200 nA, and only code 0, the computed code and its
+       neighbour are simulated (more only when the target is not yet
+       bracketed). The 1,000-clock counts are derived from the timed period.
      - README table of bench CPU time and CI wall time.
    * - 8
      - A tester cannot time internal ring edges or read a sample's own mirror

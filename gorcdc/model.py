@@ -14,7 +14,7 @@ import numpy as np
 
 from gorcdc import MeasurementError
 from gorcdc.counting import CountingError, span_from_counts
-from gorcdc.trim import CODES, TrimError, code_from_counts, neighbour, next_code, pick
+from gorcdc.trim import CODES, MAX_WALK, TrimError, search
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = (ROOT / "model" / "gorcdc_model.sv", ROOT / "rtl" / "decimator.sv")
@@ -29,7 +29,6 @@ SCALARS = ("conveyor_gain", "conveyor_offset", "mirror_center", "mirror_slope", 
 SPAN_TARGET = 400e3
 FULL_SCALE = 200e-9
 TRIM_CLOCKS = 1000
-MAX_EXTRA_CODES = 2
 
 
 class ModelError(MeasurementError):
@@ -258,33 +257,18 @@ class Model:
         return np.array([_integer(line, "data word") for line in lines], dtype=np.int64)
 
     def trim(self, params, target_hz=SPAN_TARGET, full_scale=FULL_SCALE, clocks=TRIM_CLOCKS,
-             extra_codes=MAX_EXTRA_CODES):
+             walk=MAX_WALK):
         """Production trim of the model from counts, as the transistor channel is trimmed."""
-        def span(code):
+        def counted_span(code):
             low, _ = self.count(params, code, 0.0, clocks)
             high, _ = self.count(params, code, full_scale, clocks)
-            return low, high
+            return span_from_counts(low, high, clocks, F_CLK)
 
         try:
-            n_low, n_high = span(0)
-            computed, span0 = code_from_counts(n_low, n_high, clocks, F_CLK, target_hz)
-            spans = {}
-
-            def count(code):
-                spans[code] = span_from_counts(*span(code), clocks, F_CLK)
-
-            count(computed)
-            count(neighbour(computed, target_hz / span0))
-            # where the design law missed by more than a step, walk on until the target is bracketed
-            for _ in range(extra_codes):
-                further = next_code(spans, target_hz)
-                if further is None:
-                    break
-                count(further)
-            chosen, chosen_span = pick(list(spans.items()), target_hz)
+            computed, span0, spans, chosen = search(counted_span, target_hz, walk)
         except (CountingError, TrimError) as error:
             raise ModelError(f"model trim failed: {error}") from None
-        return ModelTrim(code=chosen, span_hz=chosen_span, computed=computed, span0_hz=span0,
+        return ModelTrim(code=chosen, span_hz=spans[chosen], computed=computed, span0_hz=span0,
                          spans=dict(sorted(spans.items())))
 
 
@@ -316,5 +300,5 @@ def spectrum_words(params, code, words, offset=100e-9, amplitude=100e-9, tone_hz
 
 
 def model_trim(params, target_hz=SPAN_TARGET, full_scale=FULL_SCALE, clocks=TRIM_CLOCKS,
-               extra_codes=MAX_EXTRA_CODES, folder=None):
-    return model_in(folder).trim(params, target_hz, full_scale, clocks, extra_codes)
+               walk=MAX_WALK, folder=None):
+    return model_in(folder).trim(params, target_hz, full_scale, clocks, walk)

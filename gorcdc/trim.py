@@ -3,9 +3,10 @@
 import math
 
 from gorcdc import MeasurementError
-from gorcdc.counting import CountingError, span_from_counts
 
 CODES = 32
+# codes counted beyond the computed one before the search gives up on bracketing the target
+MAX_WALK = 3
 
 # design law of spice/trim_mirror.spice: shares of the diode current taken out by
 # trim0 to trim2, and shares of the fixed output added at MSB codes 1, 2 and 3
@@ -34,25 +35,6 @@ def code_for_ratio(ratio):
     return min(range(CODES), key=lambda code: abs(math.log(gain_ratio(code) / ratio)))
 
 
-def neighbour(code, ratio):
-    """The next code on the side of ratio, or the one inside the range at either end."""
-    code_for_ratio(ratio)
-    side = 1 if ratio > gain_ratio(code) else -1
-    other = code + side
-    if not 0 <= other < CODES:
-        other = code - side
-    return other
-
-
-def code_from_counts(n_low, n_high, n_clocks, f_clk, target_hz):
-    """Code computed from the counts at code 0, at 0 nA (n_low) and 200 nA (n_high)."""
-    try:
-        span = span_from_counts(n_low, n_high, n_clocks, f_clk)
-    except CountingError as error:
-        raise TrimError(f"counts give no span: {error}") from None
-    return code_for_ratio(target_hz / span), span
-
-
 def next_code(spans, target_hz):
     """The next code to count when every code counted so far lies on one side of target_hz.
 
@@ -78,3 +60,24 @@ def pick(candidates, target_hz):
     if not candidates:
         raise TrimError("no candidate codes to choose from")
     return min(sorted(candidates), key=lambda pair: abs(pair[1] - target_hz))
+
+
+def search(counted_span, target_hz, walk=MAX_WALK):
+    """Code 0, the code computed from its span, then one code at a time towards the target.
+
+    counted_span(code) gives the span counted at a code. The walk stops once two
+    counted codes bracket the target or the range ends. Returns the computed code,
+    the span at code 0, the other counted spans by code, and the chosen code.
+    """
+    span0 = counted_span(0)
+    if not (isinstance(span0, (int, float)) and math.isfinite(span0) and span0 > 0):
+        raise TrimError(f"code 0 gives no span: {span0!r}")
+    computed = code_for_ratio(target_hz / span0)
+    spans = {computed: span0 if computed == 0 else counted_span(computed)}
+    for _ in range(walk):
+        further = next_code(spans, target_hz)
+        if further is None:
+            break
+        spans[further] = counted_span(further)
+    chosen, _ = pick(list(spans.items()), target_hz)
+    return computed, span0, spans, chosen

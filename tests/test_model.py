@@ -143,10 +143,10 @@ def test_model_trim_on_the_design_law(model):
 
 def test_model_trim_walks_past_a_short_law(model):
     # a mirror whose gain rises as the 0.9th power of its design law leaves the computed code
-    # two codes short, so both extra codes are counted
+    # two codes short, so the trim walks up one code at a time
     params = channel(alpha=[ALPHA_0 * gain_ratio(code) ** 0.9 for code in range(CODES)])
     trim = model.trim(params)
-    assert len(trim.spans) == 4
+    assert list(trim.spans) == list(range(trim.computed, trim.computed + len(trim.spans)))
     assert trim.code == trim.computed + 2
     assert 392e3 <= trim.span_hz <= 408e3
     spans = sorted(trim.spans.values())

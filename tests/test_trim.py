@@ -2,9 +2,7 @@ import math
 
 import pytest
 
-from gorcdc.counting import CountingError
-from gorcdc.trim import (CODES, TrimError, code_for_ratio, code_from_counts, gain_ratio, next_code,
-                         neighbour, pick)
+from gorcdc.trim import CODES, MAX_WALK, TrimError, code_for_ratio, gain_ratio, next_code, pick, search
 
 
 def test_law_is_monotonic_with_steps_under_two_percent():
@@ -22,23 +20,6 @@ def test_known_codes():
     assert code_for_ratio(gain_ratio(13)) == 13
     assert code_for_ratio(0.5) == 0
     assert code_for_ratio(3.0) == CODES - 1
-
-
-def test_neighbour_follows_the_side_of_the_ratio():
-    middle = gain_ratio(13)
-    assert neighbour(13, middle * 1.005) == 14
-    assert neighbour(13, middle / 1.005) == 12
-    assert neighbour(0, 0.9) == 1
-    assert neighbour(CODES - 1, 5.0) == CODES - 2
-
-
-def test_code_from_counts():
-    # 1,000 clocks at 1 MHz: 1,250 and 2,700 steps are 250 and 540 kHz, a 290 kHz span
-    code, span = code_from_counts(1250, 2700, 1000, 1e6, 400e3)
-    assert span == pytest.approx(290e3)
-    assert code == code_for_ratio(400 / 290)
-    # one step more at the top moves the span by 0.2 kHz only
-    assert code_from_counts(1250, 2701, 1000, 1e6, 400e3)[0] == code
 
 
 @pytest.mark.parametrize("candidates", [[(12, 396e3), (13, 403e3)], [(13, 403e3), (12, 396e3)]])
@@ -91,15 +72,61 @@ def test_nearest_code_is_on_a_log_scale():
     assert code_for_ratio(ratio) == 21
 
 
-@pytest.mark.parametrize("n_low, n_high", [(2700, 1250), (1250, 1250)])
-def test_counts_not_rising_raise_a_trim_error(n_low, n_high):
-    with pytest.raises(TrimError, match="not above") as caught:
-        code_from_counts(n_low, n_high, 1000, 1e6, 400e3)
-    assert not isinstance(caught.value, CountingError)
+class Part:
+    """Counted spans of a part whose gain follows the design law to the given power."""
+
+    def __init__(self, span0, power=1.0):
+        self.span0, self.power, self.counted = span0, power, []
+
+    def __call__(self, code):
+        self.counted.append(code)
+        return self.span0 * gain_ratio(code) ** self.power
 
 
-def test_bad_count_arguments_raise_a_trim_error():
-    for arguments in [(1250, 2700, 0, 1e6), (-1, 2700, 1000, 1e6), (1250, 2700.0, 1000, 1e6)]:
-        with pytest.raises(TrimError) as caught:
-            code_from_counts(*arguments, 400e3)
-        assert not isinstance(caught.value, CountingError)
+def test_search_on_the_design_law_counts_one_neighbour():
+    part = Part(290e3)
+    computed, span0, spans, chosen = search(part, 400e3)
+    assert span0 == 290e3
+    assert computed == code_for_ratio(400 / 290)
+    assert part.counted[:2] == [0, computed]
+    assert len(part.counted) == 3 and abs(part.counted[2] - computed) == 1
+    assert min(spans.values()) < 400e3 <= max(spans.values())
+    assert chosen in spans
+
+
+@pytest.mark.parametrize("power, side", [(0.9, 1), (1.1, -1)])
+def test_search_takes_the_side_that_the_counts_show(power, side):
+    # a law weaker than the design law leaves the computed code short, a stronger one long
+    part = Part(290e3, power)
+    computed, _, spans, chosen = search(part, 400e3)
+    assert part.counted[2:] == [computed + side * k for k in range(1, len(part.counted) - 1)]
+    assert min(spans.values()) < 400e3 <= max(spans.values())
+    assert chosen == pick(list(spans.items()), 400e3)[0]
+
+
+def test_search_stops_at_the_end_of_the_range():
+    part = Part(150e3)
+    computed, _, spans, chosen = search(part, 400e3)
+    assert computed == chosen == CODES - 1
+    assert part.counted == [0, CODES - 1]
+
+
+def test_search_stops_after_its_walk():
+    part = Part(290e3, 0.5)
+    computed, _, spans, chosen = search(part, 400e3)
+    assert len(part.counted) == 2 + MAX_WALK
+    assert max(spans.values()) < 400e3
+    assert chosen == computed + MAX_WALK
+
+
+def test_search_reuses_code_0():
+    part = Part(500e3)
+    computed, _, spans, chosen = search(part, 400e3)
+    assert computed == chosen == 0
+    assert part.counted == [0]
+
+
+@pytest.mark.parametrize("span0", [0.0, -290e3, math.nan, math.inf, None])
+def test_search_needs_a_span_at_code_0(span0):
+    with pytest.raises(TrimError):
+        search(lambda code: span0, 400e3)

@@ -191,7 +191,7 @@ pytest, and `signoff`.
 | Bench | Kind | Prints |
 |---|---|---|
 | ring | deck; ring fed by the trim mirror at code 15 (input 200 to 400 nA), loaded by the sampler and the channel top's wire loads; a first run with every x tied to a slow ramp gives each cell's switching level | dead_time_ns (worst cell), each cell's dead time and level, switching_offset_mv, f and I_cell at five currents, law_dead_time_ns, law_ratio, law_residual_ppm, q_fc, q_over_cmim_vsw, mirror_outputs_ua, ring_total_ua |
-| channel | command; the production flow of one part: production trim, the 0 to 200 nA step through the decimator RTL (d_cosim, Icarus), and the analog power in the trimmed full-scale window of that run | span_khz, span_counted_khz, span_untrimmed_khz, code, converged, step_error_pct, count_minus_timed_steps, supply_ua, analog_uw; fails on a raised error flag |
+| channel | command; the production flow of one part: production trim (counts at code 0, then at the code computed from them, then one code at a time on the side of the target that the counts show until two counted codes bracket it), the 0 to 200 nA step through the decimator RTL (d_cosim, Icarus), and the analog power in the trimmed full-scale window of that run | span_khz, span_counted_khz, span_untrimmed_khz, code, converged, step_error_pct, count_minus_timed_steps, supply_ua, analog_uw; fails on a raised error flag |
 | trim | command; the production trim alone, for the mismatch samples | span_khz, span_counted_khz, code, converged |
 | trimlaw | command; DC run of the trim mirror at all 32 codes | law_range, law_max_step_pct, law_min_step_pct, alpha at each code |
 | startup | deck; whole channel, en step at 0 nA with 1 and 20 pF, and a cold start (iref and en together) with 20 pF | start_us, cold_start_us |
