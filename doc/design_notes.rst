@@ -506,3 +506,20 @@ meets them. Aimed at tt, ss_hot and ff_hot together (CI of 1d0897b), the
 slip failed the row at ss_hot (5.91 ns), but at tt and ff_hot the weak
 inverter let b chatter across 0.9 V in the level run, so the ring bench stopped
 with no figure there, and a stopped run is no catch.
+
+The trim counted a third code in most parts
+-------------------------------------------
+
+In the CI of a27fc98 the production trim counted four codes in nine of its
+twelve runs (four channel corners, eight mismatch samples). The neighbour of
+the computed code was chosen from the mirror's design law, which leaves out
+the ring's dead time. With the dead time the span grows a little slower than
+the cell current, so the computed code fell short of the target in most parts
+while the design law put it above, the neighbour was taken below, and a third
+code had to be counted above to bracket the target. Each code costs a 26.5 us
+run at 0 nA and a 14.5 us run at 200 nA. The trim now takes the side of the
+target from the computed code's own count and counts one code at a time
+until two counted codes bracket it (``gorcdc.trim.search``), and the model's
+trim does the same. At tt the channel bench counts codes 0, 15 and 16 and
+keeps 15, and mismatch samples 1 and 2 keep 17 and 16, as before, with the
+same spans (``signoff sim`` runs of bd89ab6, ring extracted).

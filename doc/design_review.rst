@@ -172,8 +172,10 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
      - The planted slip (the threshold inverter drawn 0.42/0.35 instead of
        0.6/0.15) is patched into the schematic and the layout script alike,
        and it roughly doubles the dead time at ss_hot.
-     - faults weak_threshold_inverter_dead_time (spec:dead_time) and
-       weak_threshold_inverter_sfdr (spec:sfdr) in signoff/gorcdc.toml.
+     - faults weak_threshold_inverter_dead_time (spec:dead_time_ss_hot) and
+       weak_threshold_inverter_sfdr (spec:sfdr_hot) in signoff/gorcdc.toml,
+       rows of our own with the locked limits at ss_hot, since the locked rows
+       already miss at ss_cold.
    * - 16
      - Cutting the trim-bit fault and the conveyor's recovery after en saves
        at most a quarter of the 123 CPU-minutes that the production trim takes
@@ -187,7 +189,9 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
        span_mismatch samples, and the trim-bit fault moves to a DC bench of the
        trim law.
      - README table of the CI's CPU and wall time, measured with
-       /usr/bin/time -v in a clean clone.
+       /usr/bin/time -v in a clean clone: 137.7 CPU-minutes and 22.1 minutes
+       for bd89ab6, after the trim's search from its own counts and the KLU
+       solver.
    * - 17
      - A trim law with a range of at least 1.85 and every step at most 2.0% is
        impossible (1.02^31 = 1.848), so a correct mirror fails a check that

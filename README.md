@@ -59,9 +59,9 @@ figure is an estimate.
 ## Results
 
 Figures from `signoff run signoff/gorcdc.toml` and `signoff run signoff/ccro.toml`
-in the `.ci/run` of commit a27fc98 in a clean clone (SIGNOFF OPEN for both,
-every planted fault caught; the earlier runs of 5206592 and 1d0897b gave the
-same figures), at the four corners of the specification (tt 1.8 V 27 C; ss
+in the `.ci/run` of commit bd89ab6 in a clean clone (SIGNOFF OPEN for both,
+every planted fault caught; the earlier run of a27fc98, before the trim's
+search and the KLU solver, gave the same figures within 0.01 ns and 0.02 kHz), at the four corners of the specification (tt 1.8 V 27 C; ss
 1.62 V -40 C and 85 C with passives high; ff 1.98 V 85 C with passives low).
 The ring is simulated as its extracted layout (Magic, capacitance only) in
 every bench; the conveyor, trim mirror and sampler are schematics with junction
@@ -72,17 +72,17 @@ areas and estimated wire loads.
 | Span f(200 nA) - f(0) after trim | 392 to 408 kHz | 396.9 to 400.9 kHz | all four corners | ring extracted |
 | Span after trim, 8 mismatch samples | 392 to 408 kHz | 396.4 to 402.6 kHz | tt | ring extracted |
 | Production trim converges | 1 | 1 | all four corners | ring extracted |
-| Span before trim, code 0 (reported) | none | 284.9 to 314.1 kHz | all four corners | ring extracted |
+| Span before trim, code 0 (reported) | none | 284.9 to 314.5 kHz | all four corners | ring extracted |
 | Trim code found (reported) | none | 13 (ff_hot) to 19 (ss_hot), 15 at tt | all four corners | ring extracted |
-| Dead time per cell, worst cell | at most 3 ns | 1.49 ns at tt, 2.74 at ss_hot, 1.61 at ff_hot; 6.24 at ss_cold, missed (pending) | all four corners | extracted |
+| Dead time per cell, worst cell | at most 3 ns | 1.49 ns at tt, 2.74 at ss_hot, 1.61 at ff_hot; 6.23 at ss_cold, missed (pending) | all four corners | extracted |
 | Oscillation start after enable, 1 and 20 pF | at most 20 us | 4.3 to 5.5 us | all four corners | ring extracted |
 | Analog power, full-scale input, trimmed | at most 10 uW | 9.22 uW | tt | ring extracted |
 | Decoded 0 to 200 nA step | at most 3% | 0.0 to 1.0% (1.0% at tt) | all four corners | ring extracted, decimator RTL |
 | Conveyor loop phase margin, 1, 5 and 20 pF | at least 45 deg | 67.1 to 87.8 deg | all four corners | schematic |
-| Model frequency against the channel, 0 to 200 nA | at most 1% | 0.045% at tt, 0.10% at ss_cold, 0.060% at ss_hot, 0.052% at ff_hot | all four corners | model against ring extracted |
+| Model frequency against the channel, 0 to 200 nA | at most 1% | 0.046% at tt, 0.098% at ss_cold, 0.060% at ss_hot, 0.053% at ff_hot | all four corners | model against ring extracted |
 | SNDR, 490 Hz, 100 nA peak on 100 nA | at least 50 dB | 54.24 dB at ss_hot; 49.03 dB at ss_cold, missed (pending) | ss_cold, ss_hot | model, noise estimated |
-| SFDR, same tone | at least 52 dB | 55.13 dB at ss_hot; 49.31 dB at ss_cold, missed (pending) | ss_cold, ss_hot | model |
-| SNDR at typical (stretch) | at least 56 dB | 56.67 dB | tt | model, noise estimated |
+| SFDR, same tone | at least 52 dB | 55.14 dB at ss_hot; 49.31 dB at ss_cold, missed (pending) | ss_cold, ss_hot | model |
+| SNDR at typical (stretch) | at least 56 dB | 56.71 dB | tt | model, noise estimated |
 | Decimator bench, reset test, flow slack and violations | see the specification | not built yet (pending) | | |
 
 Rows of our own:
@@ -99,14 +99,14 @@ Other figures of the same runs:
 
 | Figure | Result | Bench |
 |---|---|---|
-| Law t_d that the model takes | 1.43 ns at tt, 5.96 at ss_cold, 2.55 at ss_hot, 0.73 at ff_hot | model |
-| Law residual, five currents | 51 ppm at tt, 181 at ss_cold, 31 at ss_hot, 99 at ff_hot | model |
+| Law t_d that the model takes | 1.42 ns at tt, 5.95 at ss_cold, 2.55 at ss_hot, 0.74 at ff_hot | model |
+| Law residual, five currents | 48 ppm at tt, 159 at ss_cold, 31 at ss_hot, 111 at ff_hot | model |
 | Model's Q (scaled to the mirror's DC current) | 133 to 143 fC | model |
-| HD2 of the tone against the law's prediction | -58.4 against -63.0 dB at tt, -49.3 against -50.4 at ss_cold, -55.1 against -57.8 at ss_hot | spectrum |
+| HD2 of the tone against the law's prediction | -58.4 against -63.0 dB at tt, -49.3 against -50.4 at ss_cold, -55.2 against -57.8 at ss_hot | spectrum |
 | Front-end and ring noise at the input (.noise estimate) | 1.33 pA/rtHz at tt, 1.42 at ss_cold, 1.28 at ss_hot | spectrum |
 | Ring jitter a step (.noise estimate) | 239 ps at tt, 173 at ss_cold, 236 at ss_hot | spectrum |
 | Ring current at tt, code 15, 400 nA into the mirror | 4.33 uA | ring |
-| Cold start, iref and en together (gates nothing) | 53.7 to 81.8 us | startup |
+| Cold start, iref and en together (gates nothing) | 53.7 to 82.8 us (100 us record) | startup |
 
 The measured HD2 lies 1 to 5 dB above the dead-time law's own prediction
 (Sec. II-B of the CCRO paper) because the trim mirror's compression adds a
@@ -161,11 +161,11 @@ is a deliberate test bug:
 | Fault | Patch | Must fail |
 |---|---|---|
 | trim bits 3 and 4 swapped in the MSB decode | `swapped_trim_bits.patch` | trim_law_steps (trimlaw bench) |
-| threshold inverter drawn 0.42/0.35 instead of 0.6/0.15, in the schematic and the layout script | `weak_threshold_inverter.patch` | dead_time_ss_hot (ring bench, 5.91 ns at ss_hot) and sfdr_hot (spectrum bench through the model's t_d, 49.74 dB at ss_hot) |
+| threshold inverter drawn 0.42/0.35 instead of 0.6/0.15, in the schematic and the layout script | `weak_threshold_inverter.patch` | dead_time_ss_hot (ring bench, 5.90 ns at ss_hot) and sfdr_hot (spectrum bench through the model's t_d, 49.74 dB at ss_hot) |
 | one C_L unit left unconnected in the layout script | `open_cl_unit.patch` | LVS (ccro.toml) |
 
 The figures under the threshold-inverter slip are from the fault runs of the
-CI of a27fc98. Under the slip the ring bench stops at tt and ff_hot, where b
+CI of bd89ab6. Under the slip the ring bench stops at tt and ff_hot, where b
 chatters in its level run, so the slip is judged at ss_hot
 (doc/design_notes.rst).
 
@@ -203,24 +203,27 @@ pytest, and `signoff`.
 
 ## CI time
 
-The whole `.ci/run` of commit a27fc98 in a clean clone beside this one, with
+The whole `.ci/run` of commit bd89ab6 in a clean clone beside this one, with
 an empty HOME and nothing else running
 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`), exited 0 after
-32.5 min of wall time and 210.8 min of CPU (user 12,558 s, system 92 s); those
-of 5206592 and 1d0897b took 208.2 and 216.5 min of CPU and 34.0 and 35.9 min.
-That is about the 35 minutes of wall time and over the plan's 180 minutes of
-CPU, which stays in `signoff/pending` (ci-cpu). Bench by bench, from
-`signoff sim` runs at one corner on this machine (user time, other runs
-sharing the cores):
+22.1 min of wall time and 137.7 min of CPU (user 8,190 s, system 71 s), inside
+the plan's 180 minutes of CPU and 35 minutes of wall time on 8 cores. The run
+of a27fc98 before it took 210.8 min and 32.5 min. Two changes made the
+difference: the production trim now counts one code fewer in most parts
+(doc/design_notes.rst), and every transient runs on the KLU solver, which gave
+the same ring and channel figures as the sparse solver within a few ppm at tt
+and 10 to 16% less CPU. The warm start-up runs are 20 us and the cold start
+100 us. Bench by bench, from `signoff sim` runs of bd89ab6 at one corner on
+this machine (user and system time, two or three runs sharing the cores):
 
 | Bench | CPU a run | Runs in CI |
 |---|---|---|
-| channel | 15 to 16 min (trim about 4, step 249 us about 11) | 4 corners |
-| trim, span_mismatch | about 5.6 min a sample | 8 samples at tt |
-| model | about 8 min (ring 3, five channel runs 3, the rest seconds) | 4 corners |
-| ring | about 3 min | 4 corners in each configuration, 4 more in the dead-time fault |
-| spectrum | about 4 min (ring 3, model in Icarus about 10 s) | 3 corners, 2 more in the sfdr fault |
-| startup | about 4.5 min | 4 corners |
+| channel | 10.8 min at tt (trim of three codes, then the 249 us step) | 4 corners |
+| trim, span_mismatch | 2.7 min a sample | 8 samples at tt |
+| model | 4.6 min at tt | 4 corners |
+| ring | 2.4 min at ss_cold | 4 corners in each configuration, 1 more in the dead-time fault |
+| spectrum | 2.5 min at tt | 3 corners, 1 more in the sfdr fault |
+| startup | 2.2 min at ss_hot (both sensors) | 4 corners |
 
 The channel bench no longer reads the first valid data word after the step:
 that word comes 375 clocks after en, and waiting for it made the step run 377
