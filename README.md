@@ -208,7 +208,8 @@ an empty HOME and nothing else running
 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`), exited 0 after
 22.1 min of wall time and 137.7 min of CPU (user 8,190 s, system 71 s), inside
 the plan's 180 minutes of CPU and 35 minutes of wall time on 8 cores. The run
-of a27fc98 before it took 210.8 min and 32.5 min. Two changes made the
+of 297a5c0, which changed only documents after it, took 130.7 min of CPU and
+21.4 min, and that of a27fc98 before it 210.8 min and 32.5 min. Two changes made the
 difference: the production trim now counts one code fewer in most parts
 (doc/design_notes.rst), and every transient runs on the KLU solver, which gave
 the same ring and channel figures as the sparse solver within a few ppm at tt
