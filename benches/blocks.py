@@ -1,10 +1,10 @@
 """Block runs that give the real-number model its parameters at one corner."""
 
 import re
-from pathlib import Path
 
-from channel_sim import FULL_SCALE, ROOT, corner, run_deck
-from ring_post import CURRENTS_NA, printed, ring_figures
+from channel_sim import FULL_SCALE, ROOT, corner, extracted_ring, run_deck
+from gorcdc.waveform import echoed
+from ring_post import CURRENTS_NA, ring_figures
 from trimlaw import I_IN, alpha_table
 
 
@@ -14,8 +14,7 @@ def signoff_deck(path, title):
     lines = (ROOT / path).read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include spice/")]
     deck = "\n".join([title, f".include {c['header']}", f".include {c['netlist']}", *body]) + "\n"
-    # an extracted ring is flat, so the net b of cell k is named xk_b
-    if not re.search(r"^\s*\.subckt\s+ccro_cell\b", Path(c["netlist"]).read_text(), re.I | re.M):
+    if extracted_ring(c["netlist"]):
         deck = re.sub(r"xring\.x(\d)\.", r"xring.x\1_", deck)
     return deck
 
@@ -23,11 +22,11 @@ def signoff_deck(path, title):
 def front_end():
     """Conveyor gain and offset, and the mirror's change of gain with its input current."""
     log = run_deck("frontend", signoff_deck("benches/frontend.sp", "gorcdc front end for the model"))
-    offset = printed(log, "ib_na") * 1e-9
-    gain = 1 + printed(log, "gain_error_pct") / 100
+    offset = echoed(log, "ib_na") * 1e-9
+    gain = 1 + echoed(log, "gain_error_pct") / 100
     low, high = offset, offset + gain * FULL_SCALE
-    alpha_low = printed(log, "cell_0_na") * 1e-9 / low
-    alpha_high = printed(log, "cell_200_na") * 1e-9 / high
+    alpha_low = echoed(log, "cell_0_na") * 1e-9 / low
+    alpha_high = echoed(log, "cell_200_na") * 1e-9 / high
     return {"conveyor_gain": gain, "conveyor_offset": offset,
             "mirror_slope": (alpha_high / alpha_low - 1) / (high - low)}
 

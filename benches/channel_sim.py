@@ -62,6 +62,11 @@ def run_deck(name, text):
     return log
 
 
+def extracted_ring(netlist):
+    """True when the ring in netlist is its flat extraction, where cell k's net b is xk_b."""
+    return not re.search(r"^\s*\.subckt\s+ccro_cell\b", Path(netlist).read_text(), re.I | re.M)
+
+
 def pins(code, vdd):
     """Trim pins held through 10 kOhm, as from a register."""
     lines = []

@@ -8,9 +8,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from channel_sim import BenchError, common, corner, pins, run_bench, run_deck  # noqa: E402
+from channel_sim import (BenchError, common, corner, extracted_ring, pins, run_bench,  # noqa: E402
+                         run_deck)
 from gorcdc.noise import (BAND, reset_noise, step_jitter, thermal_current,  # noqa: E402
                           white_density)
+from gorcdc.waveform import echoed  # noqa: E402
 
 # front end as benches/frontend.sp wires it
 SENSOR_CURRENTS = (0, 100, 200)
@@ -42,16 +44,6 @@ def _temperature():
         return float(os.environ["SIGNOFF_TEMP"])
     except KeyError:
         raise BenchError("signoff did not set SIGNOFF_TEMP") from None
-
-
-def _echoed(log, name):
-    found = re.findall(rf"^{re.escape(name)} = ({NUMBER})\s*$", log, re.M)
-    if len(found) != 1:
-        raise BenchError(f"{name}: printed {len(found)} times")
-    value = float(found[0])
-    if not math.isfinite(value):
-        raise BenchError(f"{name}: {value}")
-    return value
 
 
 def _check_solver(log, name):
@@ -165,20 +157,20 @@ def front_end_noise():
     for nano in SENSOR_CURRENTS:
         key = f"{nano}n"
         for point, frequency in enumerate(SPOT_FREQUENCIES):
-            read = _echoed(log, f"spot_{key}_{point}_hz")
+            read = echoed(log, f"spot_{key}_{point}_hz")
             if abs(read / frequency - 1) > 1e-6:
                 raise BenchError(f"spot {point} at {read} Hz, not {frequency} Hz")
         totals = _totals(log, f"totals_{nano}")
-        sensor = _echoed(log, f"sensor_{key}")
+        sensor = echoed(log, f"sensor_{key}")
         if not sensor > 0:
             raise BenchError(f"the sensor resistor makes no noise at {nano} nA")
         ratios.append(sensor / expected)
-        result[f"cell_{key}_na"] = _echoed(log, f"cell_{key}_na")
-        result[f"spot_{key}"] = {frequency: _echoed(log, f"spot_{key}_{point}")
+        result[f"cell_{key}_na"] = echoed(log, f"cell_{key}_na")
+        result[f"spot_{key}"] = {frequency: echoed(log, f"spot_{key}_{point}")
                                  for point, frequency in enumerate(SPOT_FREQUENCIES)}
         result[f"output_{key}"] = white_density(totals["onoise_total"], low, high)
-        result[f"input_{key}"] = white_density(_echoed(log, f"input_{key}"), low, high)
-        result[f"sensor_{key}_share"] = (_echoed(log, f"output_sensor_{key}")
+        result[f"input_{key}"] = white_density(echoed(log, f"input_{key}"), low, high)
+        result[f"sensor_{key}_share"] = (echoed(log, f"output_sensor_{key}")
                                          / totals["onoise_total"]) ** 2
         result[f"bias_{key}_share"] = _device_share(totals, BIAS_PAIR)
         result[f"own_{key}_share"] = _device_share(totals, (OWN_OUTPUT,))
@@ -203,10 +195,9 @@ def front_end_noise():
 
 def _ring_nodes(netlist):
     """Cell 0's threshold output y and feedback gate b, in the schematic or the extracted ring."""
-    text = Path(netlist).read_text()
-    if re.search(r"^\s*\.subckt\s+ccro_cell\b", text, re.I | re.M):
+    if not extracted_ring(netlist):
         return {name: f"xring.x0.{name}" for name in "yb"}, "schematic"
-    if not re.search(r"\bx0_b\b", text):
+    if not re.search(r"\bx0_b\b", Path(netlist).read_text()):
         raise BenchError("ccro netlist names neither ccro_cell nor x0_b")
     return {name: f"xring.x0_{name}" for name in "yb"}, "extracted"
 
@@ -298,16 +289,16 @@ def ring_jitter(level_v=None, cell_current=CELL_CURRENT, capacitance=None):
     _, kind = _ring_nodes(c["netlist"])
     log = run_deck("noise_ring", _ring_deck(level_v))
     _check_solver(log, "noise_ring")
-    level = _echoed(log, "level_v")
-    gain = _echoed(log, "gain_y")
+    level = echoed(log, "level_v")
+    gain = echoed(log, "gain_y")
     if not 0 < level < c["vdd"]:
         raise BenchError(f"switching level {level} V outside the supply")
     if not gain > 1:
         raise BenchError(f"gain to y is {gain} at the level")
-    measured = sum(_echoed(log, f"cx_{index}") for index in range(len(CAPACITANCE_FRACTIONS)))
+    measured = sum(echoed(log, f"cx_{index}") for index in range(len(CAPACITANCE_FRACTIONS)))
     measured /= len(CAPACITANCE_FRACTIONS)
     used = measured if capacitance is None else capacitance
-    threshold = _echoed(log, "step_rms") / gain
+    threshold = echoed(log, "step_rms") / gain
     reset = reset_noise(used, _temperature())
     step = math.hypot(threshold, reset)
     jitter = step_jitter(step, cell_current, used)
@@ -319,7 +310,7 @@ def ring_jitter(level_v=None, cell_current=CELL_CURRENT, capacitance=None):
         "threshold_noise": threshold,
         "reset_noise": reset,
         "step_noise": step,
-        "inband_density": white_density(_echoed(log, "inband_rms"), *BAND),
+        "inband_density": white_density(echoed(log, "inband_rms"), *BAND),
         "cell_current": cell_current,
         "slope": cell_current / used,
         "jitter": jitter,

@@ -1,7 +1,6 @@
 """Cell dead times, the dead-time law and the ring current from the ring bench's runs."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))  # noqa: E402
 from gorcdc import MeasurementError
 from gorcdc.deadtime import cell_delays, fit_dead_time, ramp_currents, switching_level
 from gorcdc.lawfit import fit_law
-from gorcdc.waveform import check_reaches, edges, read_wrdata
+from gorcdc.waveform import check_reaches, echoed, edges, read_wrdata
 
 CURRENTS_NA = (200, 250, 300, 350, 400)
 SETTLE = 5e-6
@@ -25,13 +24,6 @@ def plan(current_na):
     return stop, (SETTLE, stop - 0.6e-6)
 MIM_UNITS = 3
 ROOT = Path(__file__).resolve().parent.parent
-
-
-def printed(log, name):
-    found = re.findall(rf"^{name} = (\S+)$", log, re.M)
-    if len(found) != 1:
-        raise MeasurementError(f"the deck printed {len(found)} values of {name}, expected one")
-    return float(found[0])
 
 
 def period_mean(wave, vdd, current):
@@ -47,7 +39,7 @@ def period_mean(wave, vdd, current):
 def ring_figures(run, vdd, log):
     """Every figure of the ring bench, in print order, from its runs in the folder run and its log."""
     figures = {}
-    unit = printed(log, "mim_unit_ff") * 1e-15
+    unit = echoed(log, "mim_unit_ff") * 1e-15
     cell = (ROOT / "spice" / "ccro.spice").read_text().split(".ends ccro_cell")[0]
     if cell.count("sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8") != MIM_UNITS:
         raise MeasurementError(f"spice/ccro.spice no longer has {MIM_UNITS} MIM units of 3.8 um a cell")

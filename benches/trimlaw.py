@@ -1,8 +1,7 @@
 """Trim mirror gain at all 32 codes, from one DC run of the mirror alone."""
 
-import re
-
-from channel_sim import BenchError, corner, pins, run_bench, run_deck
+from channel_sim import corner, pins, run_bench, run_deck
+from gorcdc.waveform import echoed
 
 CODES = 32
 I_IN = 300e-9
@@ -33,10 +32,7 @@ set num_threads=1
         text += f"op\nlet gain = i(vout0) / {I_IN:g}\necho \"alpha_{code} = $&gain\"\n"
     text += ".endc\n.end\n"
     log = run_deck("alpha", text)
-    found = dict(re.findall(r"^alpha_(\d+) = (\S+)$", log, re.M))
-    if len(found) != CODES:
-        raise BenchError(f"alpha: {len(found)} of {CODES} codes printed")
-    return [float(found[str(code)]) for code in range(CODES)]
+    return [echoed(log, f"alpha_{code}") for code in range(CODES)]
 
 
 def main():

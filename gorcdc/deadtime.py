@@ -5,7 +5,7 @@ import numbers
 
 import numpy as np
 
-from gorcdc import MeasurementError
+from gorcdc import MeasurementError, real_number
 from gorcdc.waveform import (WaveformError, check_reaches, check_trace, crossings, edges,
                              window_edges)
 
@@ -33,13 +33,7 @@ class DeadTimeFit:
 
 
 def _real(value, label):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise DeadTimeError(f"{label} must be a number, got {value!r}")
-    value = float(value)
-    if not np.isfinite(value):
-        raise DeadTimeError(f"{label} must be finite, got {value}")
-    return value
-
+    return real_number(value, label, DeadTimeError)
 
 def _traces(t, waves, label):
     if len(waves) != CELLS:

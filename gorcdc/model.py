@@ -12,7 +12,7 @@ import tempfile
 
 import numpy as np
 
-from gorcdc import MeasurementError
+from gorcdc import MeasurementError, real_number
 from gorcdc.counting import CountingError, span_from_counts
 from gorcdc.trim import CODES, MAX_WALK, TrimError, search
 
@@ -57,13 +57,7 @@ class ModelTrim:
 # Parameter file
 
 def _finite(value, label):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ModelError(f"{label} must be a number, got {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ModelError(f"{label} is not finite: {value!r}")
-    return value
-
+    return real_number(value, label, ModelError)
 
 def write_params(path, params):
     """Write params (the scalar names and alpha, a list of 32 gains) as 'name value' lines."""

@@ -1,10 +1,8 @@
 """Start-up time of the ring: from en rising to every cell's period settling for good."""
 
-import numbers
-
 import numpy as np
 
-from gorcdc import MeasurementError
+from gorcdc import MeasurementError, real_number
 from gorcdc.waveform import WaveformError, check_reaches, check_trace, edges
 
 CELLS = 5
@@ -17,13 +15,7 @@ class StartupError(MeasurementError):
 
 
 def _real(value, label):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise StartupError(f"{label} must be a number, got {value!r}")
-    value = float(value)
-    if not np.isfinite(value):
-        raise StartupError(f"{label} must be finite, got {value}")
-    return value
-
+    return real_number(value, label, StartupError)
 
 def start_time(t, phi, vdd, t_en, t_stop, within=0.02):
     """Time in s from en rising at t_en to the moment after which every cell's period

@@ -1,4 +1,7 @@
-"""Reading ngspice wrdata files and finding level crossings."""
+"""Reading ngspice wrdata files and echoed figures, and finding level crossings."""
+
+import math
+import re
 
 import numpy as np
 
@@ -7,6 +10,20 @@ from gorcdc import MeasurementError
 
 class WaveformError(MeasurementError):
     pass
+
+
+def echoed(log, name):
+    """The value of the one `name = value` line that a deck echoed into its log."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise WaveformError(f"the deck printed {len(found)} values of {name}, expected one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise WaveformError(f"{name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise WaveformError(f"{name} = {found[0]} is not finite")
+    return value
 
 
 def read_wrdata(path, names=None, scale="time"):

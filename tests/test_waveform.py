@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from gorcdc import MeasurementError
-from gorcdc.waveform import (WaveformError, check_reaches, crossings, edges, read_wrdata, value_at,
-                             window_edges)
+from gorcdc.waveform import (WaveformError, check_reaches, crossings, echoed, edges, read_wrdata,
+                             value_at, window_edges)
 
 RING_NAMES = ["time"] + [f"x{cell}" for cell in range(5)] + [f"phi{cell}" for cell in range(5)]
 
@@ -264,3 +264,25 @@ def test_window_edges_reject_bad_window(begin, end, drift, min_edges):
     t, y = clock(np.arange(1, 10) * 1e-6, 10e-6)
     with pytest.raises(WaveformError):
         window_edges(t, y, 1.8, begin, end, drift=drift, min_edges=min_edges)
+
+
+LOG = """Circuit: gorcdc ring
+mim_unit_ff = 3.102345e+01
+law = 2
+law_dead_time = 1.5e-09   
+level_v = nan
+"""
+
+
+def test_echoed_reads_one_value():
+    assert echoed(LOG, "mim_unit_ff") == pytest.approx(31.02345)
+    assert echoed(LOG, "law_dead_time") == 1.5e-9
+    # a name that ends another is not read
+    assert echoed(LOG, "law") == 2
+
+
+@pytest.mark.parametrize("log, name", [(LOG, "gain_y"), (LOG + "law = 3\n", "law"),
+                                       (LOG, "level_v"), ("ib_na = 4..2\n", "ib_na")])
+def test_echoed_needs_exactly_one_finite_number(log, name):
+    with pytest.raises(WaveformError):
+        echoed(log, name)
