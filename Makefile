@@ -4,7 +4,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/gorcdc.toml
 
-.PHONY: all convert step python-packages rtl test test-python test-rtl signoff cases ring-parts crossings mismatch clean
+.PHONY: all convert step python-packages rtl decimator flow plots test test-python signoff cases ring-parts crossings mismatch clean
 
 # main job: at typical, the model takes its parameters from the transistor blocks, is trimmed
 # as production does and converts a 490 Hz tone through the decimator RTL (about 5 minutes)
@@ -22,7 +22,7 @@ step: python-packages rtl layout
 
 rtl: $(BUILD)/decimator_tb.vvp $(BUILD)/decimator_reset_tb.vvp $(BUILD)/decimator_cosim.vvp
 
-$(BUILD)/decimator_tb.vvp: rtl/decimator.sv tests/rtl/decimator_tb.sv | $(BUILD)
+$(BUILD)/decimator_tb.vvp: rtl/decimator.sv model/gorcdc_model.sv tests/rtl/decimator_tb.sv | $(BUILD)
 	iverilog -g2012 -Wall -o $@ $^
 
 $(BUILD)/decimator_reset_tb.vvp: rtl/decimator.sv tests/rtl/decimator_reset_tb.sv | $(BUILD)
@@ -38,15 +38,20 @@ $(BUILD):
 python-packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy pytest
 
+# the decimator's testbench around the model and its reset test, as signoff runs them (seconds)
+decimator: python-packages
+	signoff sim $(CONFIG) decimator --corner tt
+
+# the decimator through the stock OpenROAD flow, then its routed timing at the slow and fast
+# corners (about 2.5 CPU-minutes); flow/run.sh build/flow runs the flow alone
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
 # what CI runs
-test: test-python test-rtl signoff
+test: test-python signoff
 
 test-python: python-packages
 	$(PYTHON) -m pytest -q tests
-
-test-rtl: rtl
-	vvp -n $(BUILD)/decimator_tb.vvp
-	vvp -n $(BUILD)/decimator_reset_tb.vvp
 
 # every configuration in signoff/ (the locked limits files are included by them)
 signoff: python-packages layout
@@ -87,6 +92,12 @@ mismatch: python-packages layout
 	  --out $(BUILD)/mismatch/trim.run > $(BUILD)/mismatch/trim.log 2>&1; echo "trim exit $$?"
 	signoff sim $(CONFIG) ring --corner ss_cold --samples 30 -j $(MISMATCH_CORES) \
 	  --out $(BUILD)/mismatch/ring.run > $(BUILD)/mismatch/ring.log 2>&1; echo "ring exit $$?"
+
+# the datasheet's plots in doc/plots from the last signoff run; reruns that run's own
+# spectrum model at ss_cold and ss_hot (about 10 s)
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore numpy matplotlib
+	$(PYTHON) doc/plots.py $(BUILD)/signoff/gorcdc
 
 # regenerates the synthetic measurement cases in tests/cases
 cases:

@@ -11,18 +11,18 @@ from gorcdc.waveform import window_edges
 
 WINDOW = 100
 T_RESET = 0.2e-6
-T_EN = 0.7e-6
+T_EN = 0.3e-6           # en pin; the synchroniser passes it to the ring at the edge at 1.5 us
 READ_AFTER = 0.3e-6     # after the rising edge at 0.5 us + k us
 
-# clock indices of the window starts; the low window starts 10.8 us after en, as the
-# trim's does, and the high one 35 us after the step, when the conveyor has recharged
-# the sensor
-LOW_START = 11
-T_STEP = 112e-6
-HIGH_START = 147
+# clock indices of the window starts; the low window starts 11 us after the ring is
+# enabled, near the trim's 10.8 us, and the high one 35 us after the step, when the
+# conveyor has recharged the sensor
+LOW_START = 12
+T_STEP = 113e-6
+HIGH_START = 148
 T_STOP = 0.5e-6 + (HIGH_START + WINDOW) / F_CLK + 1e-6
 
-STATUS = ["error"] + [f"count{bit}" for bit in range(15, -1, -1)]
+STATUS = ["ring_en", "error"] + [f"count{bit}" for bit in range(15, -1, -1)]
 WORD = ["valid"] + [f"data{bit}" for bit in range(16, -1, -1)]
 
 
@@ -38,16 +38,22 @@ def build_decimator(run):
 
 def decimator_lines(vvp, vdd):
     # The outputs stay event nodes and are dumped to a VCD, so no bridge back
-    # to analog adds time points. Both output vectors go in one port list,
+    # to analog adds time points, except ring_en, which drives the trim mirror and
+    # ring as a standard cell would. Both output vectors go in one port list,
     # because d_cosim reads a third list as inouts.
     outputs = " ".join(f"{name}_d" for name in STATUS + WORD)
     return f"""* decimator RTL through Icarus
 vrst rst_src 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 2e-9:g} {vdd})
 rrst rst_src rst_n 1k
+ven en_src 0 pwl(0 0 {T_EN:g} 0 {T_EN + 2e-9:g} {vdd})
+ren en_src en_pin 1k
 .model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 .model decimator_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"]
-aadc [clk rst_n en ph4 ph3 ph2 ph1 ph0] [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
+aadc [clk rst_n en_pin ph4 ph3 ph2 ph1 ph0] [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital
 adec [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] [{outputs}] decimator_vvp
+adac [ring_en_d] [ring_en_drive] to_analog
+rring ring_en_drive en 1k
 """
 
 
@@ -79,7 +85,7 @@ def main():
 
     vvp = build_decimator(c["dir"])
     outputs = " ".join(f"{name}_d" for name in STATUS + WORD)
-    wave = step_transient("channel", code, T_EN, T_STEP, T_STOP,
+    wave = step_transient("channel", code, None, T_STEP, T_STOP,
                           extra=decimator_lines(vvp, c["vdd"]), saves="i(vdd)",
                           control=f"eprvcd {outputs} > channel.vcd")
     changes = read_vcd(c["dir"] / "channel.vcd")

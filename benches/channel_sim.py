@@ -96,7 +96,10 @@ rsensor iin 0 10G
 iref vdda iref 200n
 vclk clk_src 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 rclk clk_src clk 50
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})
+"""
+
+# en as the decimator's synchroniser gives it to the analog blocks
+ENABLE = """ven en_src 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})
 ren en_src en 1k
 """
 
@@ -108,10 +111,14 @@ MAX_STEP = 3e-9
 
 def channel_transient(name, code, sensor, t_en, t_stop, extra="", saves="", control="",
                       max_step=MAX_STEP):
-    """The whole analog channel, its input current given as PWL points; the run must reach t_stop."""
+    """The whole analog channel, its input current given as PWL points; the run must reach t_stop.
+
+    With t_en None, extra must drive the analog en node.
+    """
     c = corner()
-    text = common(f"gorcdc channel {name}") + SENSOR.format(
-        pwl=sensor, vdd=c["vdd"], t_en=f"{t_en:g}", t_en_end=f"{t_en + 2e-9:g}")
+    text = common(f"gorcdc channel {name}") + SENSOR.format(pwl=sensor, vdd=c["vdd"])
+    if t_en is not None:
+        text += ENABLE.format(vdd=c["vdd"], t_en=f"{t_en:g}", t_en_end=f"{t_en + 2e-9:g}")
     text += pins(code, c["vdd"]) + "\n"
     text += ("xchan vdda 0 iin iref en trim0 trim1 trim2 trim3 trim4 clk "
              "ph0 ph1 ph2 ph3 ph4 gorcdc\n")

@@ -6,7 +6,8 @@ designed. Each row is a failing case that was worked through the plan, with
 the fix that went into the design and the test or run that now covers it.
 A second review of the plan added rows 8 to 10, the review of the revised
 ring cell after the first cut added rows 11 to 13, and the review of the plan
-for the model, the spectrum and the CI budget added rows 14 to 17.
+for the model, the spectrum and the CI budget added rows 14 to 17. Rows 18
+and 19 came with the decimator's sign-off testbench.
 
 .. list-table::
    :header-rows: 1
@@ -66,15 +67,19 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
      - All ten legal patterns are decoded, a three-high pattern as the phase
        being entered. An illegal pattern repeats the last advance and sets
        error.
-     - tests/rtl/decimator_tb.sv (three-high and illegal patterns at every
-       rate); channel bench prints count_minus_timed_steps at 0 nA.
+     - decimator bench: the channel model's ring samples three-high patterns
+       inside its dead times at 1 to 4.7 steps a clock, and illegal patterns
+       are injected one and two in a row; channel bench prints
+       count_minus_timed_steps at 0 nA.
    * - 6
      - With en low the ring is frozen, so the advance 0 is read as 5, count
        climbs 5 a clock and data reads 78125 with valid high.
      - moderate
      - en reaches the decimator. The advance is 0 and valid is low while en is
-       low and for 8 clocks after it rises.
-     - tests/rtl/decimator_tb.sv (frozen ring with en low).
+       low, and the advance stays 0 after en rises until the sampled pattern
+       first leaves the preset pattern (row 18).
+     - decimator bench (frozen ring with en low, a ring that never starts,
+       en dropped before the ring leaves its preset).
    * - 7
      - A channel transient costs about 0.75 s of CPU per simulated us, so a
        1 ms trim run per corner puts CI near 40 minutes before the flow.
@@ -97,10 +102,12 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
      - valid rises 8 clocks after en, while the sinc2 still holds 249 clocks
        of start-up, so the first word reads about -67 nA at 100 nA input.
      - serious
-     - The filter is cleared while en is low and valid stays low until the
-       third decimated word after en rises.
-     - tests/rtl/decimator_tb.sv: the first valid word after each enable
-       equals the steady value exactly.
+     - The filter is held clear until counting starts, and valid stays low
+       until the third decimated word after that.
+     - decimator bench: every word and its valid against a reference that
+       convolves the advances with the 249 sinc2 taps, and every valid word
+       of a steady ring within 125 (one count step through the filter) of
+       15625 times the model's steps a clock.
    * - 10
      - The model takes only Q and t_d from the ring, so ring noise (flicker
        and thermal noise of the threshold inverters) never reaches the SNDR
@@ -203,3 +210,32 @@ for the model, the spectrum and the CI budget added rows 14 to 17.
      - trimlaw bench at the four corners (rows trim_law_range,
        trim_law_steps, trim_law_steps_typical and trim_law_monotonic), and
        the crossings record.
+   * - 18
+     - A ring that starts 12 us after en (the start-up row allows 20 us)
+       shows the preset pattern for several clocks after a fixed 8-clock
+       hold. Each is read as an advance of 5, so count gains about 20 false
+       steps with valid high, and the first word reads 50 to 100% low because
+       the sinc2 spans 249 clocks.
+     - moderate
+     - The advance is held at 0 until the sampled pattern first leaves the
+       preset pattern, and valid stays low until the third decimated word
+       after that. Before counting starts the reference phase follows every
+       legal pattern, so the first advance is measured from the preset.
+     - decimator bench with the model's ring starting 0, 12 and 20 us after
+       en: count against the model's own steps on every counted clock, and
+       every valid word against the steady word;
+       tests/test_model.py (a ring that starts inside a counted window).
+   * - 19
+     - en comes from a microcontroller register on another clock. Taken
+       into the decimator by one flop, a metastable en fans out to the
+       integrators' clears and the counting logic, which can then disagree
+       about the first clock of a run; a ring enabled straight from the pin
+       also starts up to two clocks before the logic counts it.
+     - moderate
+     - en passes a two-flop synchroniser in the decimator, whose output
+       ring_en enables the trim mirror and the ring, and one more flop lines
+       it up with the sampled pattern for the counting logic.
+     - decimator bench (ring_en against the reference on every clock, and
+       count against the model's steps from the ring's first step); channel
+       bench, whose ring is enabled by the decimator's ring_en through
+       d_cosim; flow bench (en constrained to the synchroniser's first flop).

@@ -15,10 +15,11 @@ module model_tb;
     logic        valid;
     logic [15:0] count;
     logic        error;
+    logic        ring_en;
 
-    gorcdc_model model (.clk(clk), .en(en), .trim(trim), .iin(iin), .ph(ph));
+    gorcdc_model model (.clk(clk), .en(ring_en), .trim(trim), .iin(iin), .ph(ph));
     decimator decimator (.clk(clk), .rst_n(rst_n), .en(en), .ph(ph), .data(data), .valid(valid),
-                         .count(count), .error(error));
+                         .count(count), .error(error), .ring_en(ring_en));
 
     always #(HALF_PERIOD) clk = ~clk;
 

@@ -1,8 +1,10 @@
 // The decimator turns the sampled ring phases into a phase count and a sinc2-filtered word at fs/125.
 // Each clock we decode the registered phases to a ring phase and add the advance since the last clock,
 // read in 1 to 5 steps, to count and to two integrators. Every 125 clocks two combs difference the
-// second integrator, so a ring that advances a steps a clock gives data = 15625 a. Nothing is counted
-// while en is low or for 8 clocks after it rises, and an illegal pattern repeats the last advance and sets error.
+// second integrator, so a ring that advances a steps a clock gives data = 15625 a. en passes two flops
+// and then starts the ring (ring_en) and the count together. Nothing is counted until the sampled
+// pattern first leaves the ring's preset pattern, valid rises with the third word after that, and an
+// illegal pattern repeats the last advance and sets error.
 `timescale 1ns / 1ps
 
 module decimator (
@@ -13,11 +15,12 @@ module decimator (
     output logic [16:0] data,
     output logic        valid,
     output logic [15:0] count,
-    output logic        error
+    output logic        error,
+    output logic        ring_en
 );
 
-    localparam int unsigned HOLDOFF = 8;
     localparam int unsigned RATIO = 125;
+    localparam logic [4:0] PRESET = 5'b00101;
 
     // Advance from one phase to the next, 0 read as 5
     function automatic logic [2:0] advance_between(input logic [2:0] from, input logic [2:0] to);
@@ -36,9 +39,25 @@ module decimator (
         return sum[2:0];
     endfunction
 
+    // Enable synchroniser
+    // en comes from a register in another clock domain. ring_en starts the trim mirror and the ring,
+    // and en_sample follows it by one clock, so that it lines up with the first pattern sampled after
+    // the ring was released.
+    logic en_meta;
+    logic en_sample;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            en_meta <= 1'b0;
+            ring_en <= 1'b0;
+        end else begin
+            en_meta <= en;
+            ring_en <= en_meta;
+        end
+    end
+
     // Input register
     logic [4:0] ph_sample;
-    logic       en_sample;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -46,7 +65,7 @@ module decimator (
             en_sample <= 1'b0;
         end else begin
             ph_sample <= ph;
-            en_sample <= en;
+            en_sample <= ring_en;
         end
     end
 
@@ -70,51 +89,41 @@ module decimator (
     end
 
     // Advance per clock
+    // A ring that has not started yet shows its preset pattern, which would read as 5 steps a clock,
+    // so counting starts with the first legal pattern that differs from it. Before that the reference
+    // follows every legal pattern, so the first advance is measured from the preset.
     logic [2:0] reference;
-    logic       seeded;
-    logic [3:0] holdoff;
+    logic       started;
+    logic       counting;
     logic [2:0] last_advance;
     logic [2:0] measured;
-    logic       live;
     logic [2:0] advance;
 
     assign measured = legal ? advance_between(reference, phase) : last_advance;
-    assign live = en_sample && holdoff == HOLDOFF[3:0];
-
-    always_comb begin
-        if (!live || !seeded)
-            advance = 3'd0;
-        else
-            advance = measured;
-    end
+    assign counting = en_sample && (started || (legal && ph_sample != PRESET));
+    assign advance = counting ? measured : 3'd0;
 
     // An illegal sample moves the reference on by the repeated advance, so the next legal sample
     // is measured from where the ring should have been and the count keeps the ring's phase.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             reference <= '0;
-            seeded <= 1'b0;
-            holdoff <= '0;
+            started <= 1'b0;
             last_advance <= '0;
             error <= 1'b0;
-        end else if (!en_sample) begin
-            seeded <= 1'b0;
-            holdoff <= '0;
         end else begin
-            if (!live)
-                holdoff <= holdoff + 4'd1;
+            started <= counting;
 
-            if (legal) begin
+            if (legal)
                 reference <= phase;
-                seeded <= 1'b1;
-                if (seeded)
-                    last_advance <= measured;
-            end else if (seeded) begin
+            else if (counting)
                 reference <= phase_after(reference, last_advance);
-            end
+
+            if (counting && legal)
+                last_advance <= measured;
 
             // A stopped or starting ring can show any pattern, so error is only set while counting
-            if (live && !legal)
+            if (counting && !legal)
                 error <= 1'b1;
         end
     end
@@ -128,8 +137,8 @@ module decimator (
     end
 
     // Sinc2 by 125
-    // The filter restarts with en, and the first two words after a restart are dropped because
-    // their windows reach back before the ring was counted.
+    // The filter restarts when counting starts, and the first two words after that are dropped
+    // because their windows reach back before the ring was counted.
     logic [16:0] integral;
     logic [16:0] double_integral;
     logic [16:0] last_sample;
@@ -150,7 +159,7 @@ module decimator (
             words <= '0;
             data <= '0;
             valid <= 1'b0;
-        end else if (!en_sample) begin
+        end else if (!counting) begin
             integral <= '0;
             double_integral <= '0;
             last_sample <= '0;

@@ -105,14 +105,16 @@ def test_en_low_freezes_the_ring(model):
     assert result.last_pattern == 0b00101
 
 
-def test_start_delay_holds_the_ring(model):
-    # the decimator counts from 8 clocks after en, so a ring still frozen then reads as 5 steps
-    # a clock, which the runner catches against the model's phase
+def test_a_late_ring_is_counted_from_its_first_step(model):
+    # The ring starts 30 us after en, inside the counted window. The decimator holds its count
+    # until the pattern leaves the preset, so count and model phase agree; a decimator that
+    # counted the frozen preset would read it as 5 steps a clock, which the runner catches.
     late = channel(start_delay=30e-6)
-    with pytest.raises(ModelError, match="decimator counted"):
-        model.run_count(late, 15, 0.0, 100, settle=12)
-    result = model.run_count(late, 15, 0.0, 100, settle=40)
-    assert result.frequency_hz == pytest.approx(law(late, 15, 0.0), rel=1e-6)
+    result = model.run_count(late, 15, 0.0, 100, settle=12)
+    assert 0 < result.phase_steps < 5 * law(late, 15, 0.0) * 100 / F_CLK
+    assert abs(result.steps - result.phase_steps) < 1
+    settled = model.run_count(late, 15, 0.0, 100, settle=40)
+    assert settled.frequency_hz == pytest.approx(law(late, 15, 0.0), rel=1e-6)
 
 
 def test_seed_fixes_the_noise(model):

@@ -14,6 +14,7 @@ module decimator_reset_tb;
     logic        valid;
     logic [15:0] count;
     logic        error;
+    logic        ring_en;
 
     decimator dut (
         .clk   (clk),
@@ -23,7 +24,8 @@ module decimator_reset_tb;
         .data  (data),
         .valid (valid),
         .count (count),
-        .error (error)
+        .error (error),
+        .ring_en (ring_en)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -40,32 +42,28 @@ module decimator_reset_tb;
 
     int ring_steps = 0;
     int clocks = 0;
-    int passed = 0;
-    int failed = 0;
     int unknown = 0;
     int words = 0;
 
     task automatic check(input string what, input logic [31:0] value);
-        if (!$isunknown(value)) begin
-            passed++;
-        end else begin
-            failed++;
+        if ($isunknown(value)) begin
             unknown++;
             if (unknown <= 20)
                 $display("FAIL %s unknown at clock %0d: %h", what, clocks, value);
         end
     endtask
 
-    // Checked on every clock from the release of rst_n, with the ring stepping while en is high
+    // Checked on every clock from the first one in reset, with the ring stepping while ring_en is high
     task automatic step;
         @(negedge clk);
         check("data", data);
         check("valid", valid);
         check("count", count);
         check("error", error);
+        check("ring_en", ring_en);
         if (valid === 1'b1)
             words++;
-        if (en)
+        if (ring_en)
             ring_steps += RATE;
         ph = slow_pattern(ring_steps % 5);
         clocks++;
@@ -75,22 +73,20 @@ module decimator_reset_tb;
         rst_n = 1'b0;
         en = 1'b0;
         ph = slow_pattern(0);
-        repeat (3) @(negedge clk);
+        repeat (3) step();
         rst_n = 1'b1;
 
         repeat (20) step();
         en = 1'b1;
         repeat (1000) step();
 
-        if (words == 0) begin
-            failed++;
-            $display("FAIL no valid word in %0d clocks", clocks);
-        end
+        // a run that never gives a word has not shown the outputs in use
+        if (words == 0)
+            $fatal(1, "decimator_reset_tb: no valid word in %0d clocks", clocks);
 
-        $display("%0d unknown outputs over %0d clocks", unknown, clocks);
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed > 0)
-            $fatal(1, "decimator reset test failed");
+        $display("unknown_outputs = %0d", unknown);
+        $display("reset_clocks = %0d", clocks);
+        $display("reset_words = %0d", words);
         $finish;
     end
 
