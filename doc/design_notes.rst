@@ -523,3 +523,44 @@ until two counted codes bracket it (``gorcdc.trim.search``), and the model's
 trim does the same. At tt the channel bench counts codes 0, 15 and 16 and
 keeps 15, and mismatch samples 1 and 2 keep 17 and 16, as before, with the
 same spans (``signoff sim`` runs of bd89ab6, ring extracted).
+
+The first MSB step falls below zero at ss_hot
+---------------------------------------------
+
+The trim law's step from code 7 to code 8 is -0.115% at ss_hot (trimlaw
+bench, schematic mirror, every CI up to cafa20b), so the law is not monotonic
+there, while the same step is 1.67% at ss_cold. The MSB segments are not the
+cause: their share of the fixed output moves by 2% over the four corners. The
+LSB units are. Each is one 8 um device whose length (5.6, 3.0 and 1.7 um) sets
+its share of the diode, and a long device tracks the 48/1 diode poorly: the
+first unit's share is 0.0165 of the diode at ss_cold and 0.0192 at ss_hot, 16%
+apart. Taking the three units out of the diode raises the gain by 15.0% from
+code 0 to code 7 at ss_hot against 13.2% at ss_cold, and the first segment,
+which stays near 15% at every corner, adds less than that.
+
+Three attempts, each screened by the trimlaw bench at the four corners
+(``signoff sim`` DC runs of the mirror alone), on the tree of cafa20b:
+
+1. Each unit as a series stack of 7.5/1 devices (8, 4 and 2 of them), which
+   share the diode's length. The shares now fell with temperature instead of
+   rising (0.0260 at ss_cold, 0.0223 at ss_hot, 14% apart) and came out 40%
+   too large.
+2. Stacks of longer devices, five 9/1.8, three 9.6/1.6 and two 11.4/1.4,
+   between the two. The shares moved by 6% at most over the corners, but were
+   8% large, so the LSB steps reached 2.2% and the first MSB step was 0.1% at
+   tt and -0.13% at ss_hot.
+3. The same stacks narrowed to 8.1, 8.77 and 10.5 um, and the first output
+   segment widened from 7.54 to 7.9 um to restore its step. This met the row:
+   every step lay between 1.42% (ss_hot) and 2.23% (ff_hot), 1.98% at tt at
+   most, with a range of 1.764 to 1.772, and at the six crossings between 1.43
+   and 2.43%. But the front-end bench, which runs the mirror at code 16 with
+   all three units in the diode, read the mirror's compression as
+   -0.0246 per uA against -0.0109 with the long units, and through the model
+   the spectrum bench then gave sfdr_db 51.89 at ss_hot (code 19, one unit in
+   the diode) against the 52 dB row, and sndr_db 53.85 at tt against 56.71
+   (``signoff sim`` runs at tt and ss_hot).
+
+None was taken, and the row stays pending. Why the stacks' share moves with
+the current was not looked into. A unit that tracks the diode both over the
+corners and over the current may need the diode itself built from the same
+stacks.

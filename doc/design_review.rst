@@ -88,7 +88,7 @@ and 19 came with the decimator's sign-off testbench.
        and one at 200 nA, and only code 0, the computed code and its
        neighbour are simulated (more only when the target is not yet
        bracketed). The 1,000-clock counts are derived from the timed period.
-     - README table of bench CPU time and CI wall time.
+     - doc/ci_time.md: each bench's CPU time and the whole CI's.
    * - 8
      - A tester cannot time internal ring edges or read a sample's own mirror
        law. With 100-clock counts at code 0 (144 steps at ss_cold) the counted
@@ -195,10 +195,9 @@ and 19 came with the decimator's sign-off testbench.
        take their figures from it. The trim bench remains for the eight
        span_mismatch samples, and the trim-bit fault moves to a DC bench of the
        trim law.
-     - README table of the CI's CPU and wall time, measured with
-       /usr/bin/time -v in a clean clone: 137.7 CPU-minutes and 22.1 minutes
-       for bd89ab6, after the trim's search from its own counts and the KLU
-       solver.
+     - doc/ci_time.md, the CI's CPU and wall time measured with
+       /usr/bin/time -v in a clean clone: 121.9 CPU-minutes and 19.5 minutes
+       for cafa20b, with the decimator and flow benches.
    * - 17
      - A trim law with a range of at least 1.85 and every step at most 2.0% is
        impossible (1.02^31 = 1.848), so a correct mirror fails a check that
