@@ -196,8 +196,9 @@ and 19 came with the decimator's sign-off testbench.
        span_mismatch samples, and the trim-bit fault moves to a DC bench of the
        trim law.
      - doc/ci_time.md, the CI's CPU and wall time measured with
-       /usr/bin/time -v in a clean clone: 121.9 CPU-minutes and 19.5 minutes
-       for cafa20b, with the decimator and flow benches.
+       /usr/bin/time -v in a clean clone: 121.9 and 164.4 CPU-minutes and
+       19.5 and 25.9 minutes for cafa20b and 006dcc5, with the decimator and
+       flow benches.
    * - 17
      - A trim law with a range of at least 1.85 and every step at most 2.0% is
        impossible (1.02^31 = 1.848), so a correct mirror fails a check that

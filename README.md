@@ -79,8 +79,9 @@ machine's sign-off command. Its last line is the verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`, which CI prints.
 
-The whole `.ci/run` of cafa20b took 121.9 minutes of CPU and 19.5 minutes of
-wall time on 8 cores in a clean clone (doc/ci_time.md), against 180 and 35.
+The whole `.ci/run` took 121.9 minutes of CPU and 19.5 minutes of wall time on
+8 cores in a clean clone for cafa20b, and 164.4 and 25.9 minutes for 006dcc5,
+which changed only documents (doc/ci_time.md), against 180 and 35.
 
 ## Documents
 

@@ -15,12 +15,15 @@ HOME and nothing else running:
 | 297a5c0 | 0 | 130.7 min (7,776 + 68 s) | 21.4 min | documents only |
 | 55d4630 | 0 | 152.1 min (9,047 + 81 s) | 24.1 min | one reader for echoed figures, no change to any deck |
 | cafa20b | 0 | 121.9 min (7,246 + 70 s) | 19.5 min | decimator bench and flow bench added, channel enabled through the decimator's synchroniser |
+| 006dcc5 | 0 | 164.4 min (9,763 + 98 s) | 25.9 min | documents, plots and pending reasons only |
 
 The runs of bd89ab6, 297a5c0 and 55d4630 simulate the same circuits and decks
 and gave the same figures, yet their CPU time spread from 130.7 to 152.1
-minutes, so a difference of 15% between two runs says little on its own.
-The run of cafa20b adds about 2.6 CPU-minutes for the flow and seconds for
-the decimator bench, and still came out lowest.
+minutes. The runs of cafa20b and 006dcc5 also simulate the same circuits and
+gave the same figures to the last digit, and took 121.9 and 164.4 minutes, so
+the same run varies by a third on this machine, and the highest of these,
+164.4 minutes, is the figure to hold against the 180-minute budget. The
+decimator and flow benches add about 2.6 CPU-minutes.
 
 ## Bench by bench
 
