@@ -4,7 +4,7 @@ import subprocess
 
 import numpy as np
 
-from channel_sim import (F_CLK, ROOT, SPAN_TARGET, BenchError, corner, print_trim,
+from channel_sim import (F_CLK, ROOT, SPAN_TARGET, BenchError, corner, enable, print_trim,
                          production_trim, ring_rate, run_bench, step_transient)
 from gorcdc.vcd import read_vcd
 from gorcdc.waveform import window_edges
@@ -45,9 +45,7 @@ def decimator_lines(vvp, vdd):
     return f"""* decimator RTL through Icarus
 vrst rst_src 0 pwl(0 0 {T_RESET:g} 0 {T_RESET + 2e-9:g} {vdd})
 rrst rst_src rst_n 1k
-ven en_src 0 pwl(0 0 {T_EN:g} 0 {T_EN + 2e-9:g} {vdd})
-ren en_src en_pin 1k
-.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n)
+{enable("en_pin", T_EN, vdd)}.model to_digital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1n fall_delay=1n)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 .model decimator_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"]
 aadc [clk rst_n en_pin ph4 ph3 ph2 ph1 ph0] [clk_d rst_n_d en_d ph4_d ph3_d ph2_d ph1_d ph0_d] to_digital

@@ -98,10 +98,15 @@ vclk clk_src 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 rclk clk_src clk 50
 """
 
-# en as the decimator's synchroniser gives it to the analog blocks
+# en with a real edge through 1k: on the analog en node it stands for the decimator's
+# synchronised enable, on en_pin for the macro's pin
 ENABLE = """ven en_src 0 pwl(0 0 {t_en} 0 {t_en_end} {vdd})
-ren en_src en 1k
+ren en_src {node} 1k
 """
+
+
+def enable(node, t_en, vdd):
+    return ENABLE.format(node=node, vdd=vdd, t_en=f"{t_en:g}", t_en_end=f"{t_en + 2e-9:g}")
 
 
 # With a 5 ns step limit the period at 0 nA read 0.7% high and scattered by 0.3% from
@@ -118,7 +123,7 @@ def channel_transient(name, code, sensor, t_en, t_stop, extra="", saves="", cont
     c = corner()
     text = common(f"gorcdc channel {name}") + SENSOR.format(pwl=sensor, vdd=c["vdd"])
     if t_en is not None:
-        text += ENABLE.format(vdd=c["vdd"], t_en=f"{t_en:g}", t_en_end=f"{t_en + 2e-9:g}")
+        text += enable("en", t_en, c["vdd"])
     text += pins(code, c["vdd"]) + "\n"
     text += ("xchan vdda 0 iin iref en trim0 trim1 trim2 trim3 trim4 clk "
              "ph0 ph1 ph2 ph3 ph4 gorcdc\n")

@@ -15,11 +15,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from gorcdc import MeasurementError
 from gorcdc.model import Model
 from gorcdc.spectrum import sndr_sfdr, window
 from gorcdc.waveform import check_reaches, echoed, read_wrdata
+from spectrum import AMPLITUDE, OFFSET, SETTLING_WORDS, TONE, WORDS  # the spectrum bench's tone
 
 BUILD = ROOT / "build" / "signoff" / "gorcdc"
 PLOTS = ROOT / "doc" / "plots"
@@ -35,11 +37,6 @@ CURRENTS_NA = (0, 50, 100, 150, 200)
 
 # spectrum bench, its tone and words
 SPECTRUM_CORNERS = ("ss_cold", "ss_hot")
-OFFSET = 100e-9
-AMPLITUDE = 100e-9
-TONE = 490.0
-WORDS = 4096
-SETTLING_WORDS = 8
 RATE = 8000.0
 BAND = 2000.0
 
