@@ -37,10 +37,10 @@ with passives high; ff 1.98 V 85 C with passives low):
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Span f(200 nA) - f(0) after trim | 392 to 408 kHz | 396.9 to 400.9 kHz; 396.4 to 402.6 kHz over 8 mismatch samples at tt | ring extracted |
+| Span f(200 nA) - f(0) after trim, trim run at each corner | 392 to 408 kHz | 396.9 to 400.9 kHz; 396.4 to 402.6 kHz over 8 mismatch samples at tt | ring extracted |
 | Production trim converges | yes | yes, codes 13 to 19 (15 at tt) | ring extracted |
 | Dead time per cell, worst cell | at most 3 ns | 1.49 to 2.74 ns; 6.23 ns at ss_cold, not met | ring extracted |
-| Oscillation start after en | at most 20 us | 4.3 to 5.5 us | ring extracted |
+| Oscillation start after ring_en (two clocks after the en pin) | at most 20 us | 4.3 to 5.5 us | ring extracted |
 | Analog power, full scale, tt | at most 10 uW | 9.22 uW | ring extracted |
 | Decoded 0 to 200 nA step | at most 3% | 0.0 to 0.5% | ring extracted, decimator RTL |
 | Model frequency against the channel | at most 1% | 0.046 to 0.098% | model against ring extracted |
@@ -53,9 +53,11 @@ with passives high; ff 1.98 V 85 C with passives low):
 | Decimator routing violations | 0 | 0 | routed, OpenROAD |
 
 The dead time, SNDR and SFDR rows miss at ss_cold, where Vtn + |Vtp| is above
-the 1.62 V supply at -40 C and the threshold inverter lags the ramp. Two rows
-of our own miss as well: the period law's dead time against the cells' at
-ff_hot (0.46 against 0.9 to 1.1), and one trim step of -0.115% at ss_hot.
+the 1.62 V supply at -40 C and the threshold inverter lags the ramp. The dead
+time row is also not met at typical process, -40 C and 1.62 V, where
+Vtn + |Vtp| is close to the supply. Two rows of our own miss as well: the
+period law's dead time against the cells' at ff_hot (0.46 against 0.9 to 1.1),
+and one trim step of -0.115% at ss_hot.
 `signoff/pending` lists each with its best figure and reason, and
 doc/design_notes.rst has the attempts.
 

@@ -18,7 +18,9 @@ word.
 The ring runs at f = 1/(5 (Q/I_cell + t_d)) with I_cell = α(code) (I_IN + 200 nA),
 where Q is the charge that a cell takes to reach its switching level and t_d is
 its dead time. The production trim sets the code so that f(200 nA) - f(0) is
-400 kHz, which is 2 kHz/nA at the input. The ring advances five phase steps a
+400 kHz, which is 2 kHz/nA at the input. This holds at the supply and
+temperature at which the trim is run. With the code held, the span moves with
+vdda and temperature by more than 2%. The ring advances five phase steps a
 period, and the decimator gives data = 15625 for every step a clock, so
 data = f / 12.8 Hz. For example, the trimmed part at tt runs at 394.9 kHz at
 0 nA and 792.0 kHz at 200 nA, which gives data of about 30,850 and 61,880. The
@@ -48,7 +50,7 @@ and the ring reaches its final period within 0.06% about 8 us after ring_en at
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V, and ground |
 | vccd, vssd | supply | decimator supply and ground |
 | iin | in | sensor current, 0 to 200 nA drawn out of the pin at about 0.3 V (n-well photodiode to ground) |
-| iref | in | 200 nA reference sourced into the pin; with no iref every block is off |
+| iref | in | 200 nA reference sourced into the pin; with no iref and en low, every block is off |
 | en | in | enable, active high, from a register on any clock; after the decimator's two-flop synchroniser it starts the ring, the trim-mirror outputs and the count |
 | trim[4:0] | in | trim code, 0 (least ring current) to 31 |
 | clk | in | 1 MHz clock |
@@ -65,14 +67,21 @@ and the ring reaches its final period within 0.06% about 8 us after ring_en at
 | Temperature | -40 to 85 C |
 | Clock | 1 MHz (the testbenches drive it through 50 Ω with 2 ns edges) |
 | Reference current iref | 200 nA |
+| vdda and iref present before en rises | at least 100 us |
 | Input current iin | 0 to 200 nA |
 | Input voltage V_IN | 0.3 V nominal, 0.2 to 0.4 V |
 | Sensor capacitance on iin | 1 to 20 pF |
 | Output rate, band | 8 kS/s (clk / 125), 2 kHz |
 
-With en low and iref on, the conveyor and the trim diode stay biased so that
-the ring starts at once. Removing iref powers everything down. Inputs above
-about 250 nA alias.
+With en low and iref on for at least 100 us, the conveyor and the trim diode
+are biased, so the ring starts at once. When iref and en rise together, the
+ring misses the 20 us start-up row and settles only 54 to 83 us after en.
+
+Take en low before removing iref; every block is then off. With en high and
+the iref pin left open, the channel is not off, and its supply current can
+rise above the operating figure.
+
+Inputs above about 250 nA alias.
 
 ## Results
 
@@ -102,13 +111,13 @@ A dash marks a corner where the row is not judged.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Span f(200 nA) - f(0) after trim (kHz) | 392 to 408 | 397.1 | 400.9 | 399.3 | 396.9 | ring extracted | CI of cafa20b |
-| Span after trim, 8 mismatch samples (kHz) | 392 to 408 | 396.4 to 402.6 | – | – | – | ring extracted | CI of cafa20b |
+| Span f(200 nA) - f(0) after trim, trim run at each corner (kHz) | 392 to 408 | 397.1 | 400.9 | 399.3 | 396.9 | ring extracted | CI of cafa20b |
+| Span after trim, trim run at each corner, 8 mismatch samples (kHz) | 392 to 408 | 396.4 to 402.6 | – | – | – | ring extracted | CI of cafa20b |
 | Production trim converges | 1 | 1 | 1 | 1 | 1 | ring extracted | CI of cafa20b |
 | Span before trim, code 0 (kHz, reported) | none | 304.4 | 302.4 | 284.9 | 314.5 | ring extracted | CI of cafa20b |
 | Trim code found (reported) | none | 15 | 16 | 19 | 13 | ring extracted | CI of cafa20b |
 | Dead time per cell, worst cell (ns) | at most 3 | 1.49 | 6.23, not met | 2.74 | 1.61 | extracted | CI of cafa20b |
-| Oscillation start after en, 1 pF / 20 pF sensor (us) | at most 20 | 4.47 / 4.96 | 4.35 / 4.34 | 5.48 / 5.47 | 4.46 / 4.93 | ring extracted | CI of cafa20b |
+| Oscillation start after ring_en (two clocks after the en pin), 1 pF / 20 pF sensor (us) | at most 20 | 4.47 / 4.96 | 4.35 / 4.34 | 5.48 / 5.47 | 4.46 / 4.93 | ring extracted | CI of cafa20b |
 | Analog power, full-scale input, trimmed (uW) | at most 10 | 9.22 | – | – | – | ring extracted | CI of cafa20b |
 | Decoded 0 to 200 nA step, error against the ideal span, typical (%) | at most 3 | 0.5 | – | – | – | ring extracted, decimator RTL | CI of cafa20b |
 | Decoded 0 to 200 nA step, error against the ideal span (%) | at most 3 | 0.5 | 0.0 | 0.5 | 0.0 | ring extracted, decimator RTL | CI of cafa20b |
@@ -146,7 +155,7 @@ since no analog corner bears on them.
 
 | Row | Corner | Figure | Cause |
 |---|---|---|---|
-| Dead time per cell | ss_cold | 6.23 ns | At 1.62 V and -40 C, Vtn + \|Vtp\| is above the supply, so the threshold inverter trips in weak inversion and lags the ramp. |
+| Dead time per cell | ss_cold; also not met at typical process, -40 C and 1.62 V | 6.23 ns at ss_cold | At 1.62 V and -40 C, Vtn + \|Vtp\| is above the supply at ss, so the threshold inverter trips in weak inversion and lags the ramp. At typical process it is close to the supply. |
 | SNDR | ss_cold | 49.04 dB | Set by the second harmonic, which follows from the dead time at ss_cold (the model's law takes 5.95 ns). |
 | SFDR | ss_cold | 49.32 dB | The second harmonic. The row needs a law dead time under about 5 ns. |
 | Smallest gain step | ss_hot | -0.115 % | From code 7 to 8, the first MSB segment adds slightly less than the three LSB units take away, because the units, single long devices, take a larger share of the diode at ss_hot. |
@@ -212,9 +221,9 @@ trim found, at every corner (channel bench).
 
 ![start-up](plots/startup_warm.png)
 
-phi0 after en rises at 0 nA, with 1 and 20 pF on iin, and the time at which
-the ring's period settles within 2% (startup bench). The record ends 19 us
-after en.
+phi0 after ring_en rises at 0 nA, with 1 and 20 pF on iin, and the time at
+which the ring's period settles within 2% (startup bench). The record ends
+19 us after ring_en.
 
 ![cold start](plots/startup_cold.png)
 
