@@ -75,7 +75,8 @@ and the ring reaches its final period within 0.06% about 8 us after ring_en at
 
 With en low and iref on for at least 100 us, the conveyor and the trim diode
 are biased, so the ring starts at once. When iref and en rise together, the
-ring misses the 20 us start-up row and settles only 54 to 83 us after en.
+ring misses the 20 us start-up row and settles only 54 (tt) to 83 us (ss_hot)
+after en (startup bench, ring extracted, CI of cafa20b, plotted below).
 
 Take en low before removing iref; every block is then off. With en high and
 the iref pin left open, the channel is not off, and its supply current can
@@ -228,5 +229,4 @@ which the ring's period settles within 2% (startup bench). The record ends
 ![cold start](plots/startup_cold.png)
 
 phi0 when iref and en rise together with 20 pF on iin, a cold start that no
-row judges. The ring's period settles within 2% 53.7 us (tt) to 82.8 us
-(ss_hot) after en.
+row judges, with the time at which the ring's period settles within 2%.
