@@ -84,8 +84,10 @@ PASS is signed off. SIGNOFF OPEN means that all that failed stands in
 The whole `.ci/run` took 121.9 minutes of CPU and 19.5 minutes of wall time on
 8 cores in a clean clone for cafa20b, and 164.4 and 25.9 minutes for 006dcc5,
 which changed only documents (doc/ci_time.md), against 180 and 35. For
-29f765b, another change to documents alone, it took 163.9 and 26.1 minutes
-(`/usr/bin/time -v`, empty HOME).
+29f765b and 28f656b, changes to documents alone, it took 163.9 and 26.1
+minutes, and 171.9 and 26.6 minutes (`/usr/bin/time -v`, empty HOME). The CPU
+time of the same circuits thus spans 121.9 to 171.9 minutes, close to the
+budget.
 
 ## Documents
 
